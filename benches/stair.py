@@ -1,0 +1,82 @@
+#!/usr/bin/env python3
+"""Staircase bench"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from drytrim import measure, sim, top, trim
+
+LEVELS = (-0.5, 0.0, 0.5)
+STEP_CLOCKS = 100
+MEAN_CLOCKS = 80
+PD_FALL = 0.5e-6
+START = PD_FALL + 5.0e-6
+
+
+def main():
+    name, vdd, temp = sim.corner()
+    print(f"stair at {name}: {vdd} V, {temp} C", flush=True)
+
+    # trim at 27 C and 1.2 V for this process
+    code, _ = trim.choose_code()
+    print(f"code = {code}", flush=True)
+
+    # staircase after READY, the first level held through the wake-up
+    length = STEP_CLOCKS * top.PERIOD
+    stop = START + len(LEVELS) * length
+    levels = [(point, value * top.V_FS) for point, value in top.steps(LEVELS[1:], START + length, length, LEVELS[0])]
+    supply, pd = top.power_up(vdd, PD_FALL)
+    body = top.deck(code, supply=supply, pd=pd, levels=levels)
+    body += f"""
+
+.control
+save v(dout) v(ready) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+tran {top.TRAN_STEP:.3g} {stop:.6g} uic
+wrdata stair_out.dat v(dout) v(ready)
+wrdata stair_states.dat v(xdut.x1p)-v(xdut.x1n) v(xdut.x2p)-v(xdut.x2n)
+.endc
+"""
+    sim.run("stair", body, minutes=40)
+    times, (dout, ready) = sim.table(sim.workdir() / "stair_out.dat", 2)
+    times = np.asarray(times)
+
+    # READY must precede the staircase
+    ready_time = measure.crossing_time(times, ready, vdd / 2, rising=True)
+    if ready_time is None or ready_time > START:
+        print("READY did not rise before the staircase began", flush=True)
+        return 1
+    print(f"ready_us = {(ready_time - PD_FALL) * 1e6:.4f}", flush=True)
+
+    # sample DOUT at each rising CLK edge, half a period after its retiming edge
+    means = []
+    for step in range(len(LEVELS)):
+        first = START + step * length
+        edges = first + top.PERIOD / 2 + top.PERIOD * np.arange(STEP_CLOCKS)
+        bits = measure.sample_bits(times, dout, edges, vdd / 2)
+        means.append(measure.sinc2_mean(bits, MEAN_CLOCKS))
+        print(f"step_mean = {means[-1]:.5f}", flush=True)
+
+    # errors against ideal and against the best line
+    for error in measure.ideal_errors_pct(LEVELS, means):
+        print(f"ideal_error_pct = {error:.4f}", flush=True)
+    for error in measure.line_errors_pct(LEVELS, means):
+        print(f"line_error_pct = {error:.4f}", flush=True)
+
+    # report state swings
+    state_times, (x1, x2) = sim.table(sim.workdir() / "stair_states.dat", 2)
+    running = np.asarray(state_times) > START
+    print(f"x1_peak_mv = {np.max(np.abs(np.asarray(x1)[running])) * 1e3:.2f}", flush=True)
+    print(f"x2_peak_mv = {np.max(np.abs(np.asarray(x2)[running])) * 1e3:.2f}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (sim.SimulationError, measure.MeasureError) as error:
+        print(f"stair failed: {error}", flush=True)
+        sys.exit(1)

@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+"""Wake-up bench"""
+
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from drytrim import measure, sim, top, trim
+
+HOLD_LEVEL = 0.8
+INPUT_FS = 0.25
+X_BOUND = 0.15
+CM_BOUND = 0.02
+BIAS_BOUND = 0.005
+
+STATES = "v(xdut.x1p)-v(xdut.x1n) v(xdut.x2p)-v(xdut.x2n) (v(xdut.x1p)+v(xdut.x1n))/2-v(xdut.vcm) v(xdut.ib1)"
+
+
+def run_case(name, code, supply, pd, stop):
+    body = top.deck(code, supply=supply, pd=pd, levels=[(0.0, INPUT_FS * top.V_FS)]) + f"""
+
+.control
+save v(ready) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcm) v(xdut.ib1)
+tran {top.TRAN_STEP:.3g} {stop:.6g} uic
+wrdata {name}_ready.dat v(ready)
+wrdata {name}_states.dat {STATES}
+.endc
+"""
+    sim.run(name, body, minutes=20)
+    times, (ready,) = sim.table(sim.workdir() / f"{name}_ready.dat", 1)
+    state_times, states = sim.table(sim.workdir() / f"{name}_states.dat", 4)
+    return np.asarray(times), np.asarray(ready), np.asarray(state_times), [np.asarray(state) for state in states]
+
+
+def judge(label, release, result, vdd):
+    times, ready, state_times, states = result
+    rise = measure.crossing_time(times, ready, vdd / 2, rising=True, after=release)
+    if rise is None:
+        raise measure.MeasureError(f"READY never rose in the {label} case")
+    x1, x2, common, bias = states
+    final_bias = np.mean(bias[state_times > state_times[-1] - 0.2e-6])
+    settled = measure.settle_time(state_times, [x1, x2, common, bias - final_bias], [X_BOUND, X_BOUND, CM_BOUND, BIAS_BOUND], release)
+    print(f"{label}: READY {(rise - release) * 1e6:.3f} us, settled {(settled - release) * 1e6:.3f} us after release", flush=True)
+    print(f"ready_us = {(rise - release) * 1e6:.4f}", flush=True)
+    print(f"settle_margin_us = {(rise - settled) * 1e6:.4f}", flush=True)
+
+
+def main():
+    name, vdd, temp = sim.corner()
+    print(f"wake at {name}: {vdd} V, {temp} C", flush=True)
+    code, _ = trim.choose_code()
+    print(f"code = {code}", flush=True)
+
+    # PD release at full supply, and a supply that stalls at 0.8 V then ramps with PD low
+    release = 1e-6
+    hold_end = 5e-6
+    ramp_end = 6e-6
+    cases = {
+        "release": (code, *top.power_up(vdd, release), release + 6e-6),
+        "ramp": (code, [(0, 0), (1e-6, HOLD_LEVEL), (hold_end, HOLD_LEVEL), (ramp_end, vdd)], [(0, 0)], ramp_end + 6e-6),
+    }
+    with ThreadPoolExecutor(2) as pool:
+        futures = {case: pool.submit(run_case, case, *arguments) for case, arguments in cases.items()}
+        results = {case: future.result() for case, future in futures.items()}
+
+    judge("PD release", release, results["release"], vdd)
+    judge("supply ramp", ramp_end, results["ramp"], vdd)
+
+    # READY must stay low while the supply is held below its range
+    times, ready, _, _ = results["ramp"]
+    held = ready[(times > 1.5e-6) & (times < hold_end)]
+    if held.size == 0:
+        raise measure.MeasureError("no READY samples in the held-supply window")
+    print(f"held_ready_max_v = {held.max():.4f}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (sim.SimulationError, measure.MeasureError) as error:
+        print(f"wake failed: {error}", flush=True)
+        sys.exit(1)

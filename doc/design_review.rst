@@ -1,0 +1,179 @@
+Design review
+=============
+
+The plan was reviewed by reading and hand calculation before any circuit existed, and fixed before design
+began. A second reading of the revised plan gave DR17 to DR21, and a later reading of the plan against the
+specification gave R1 to R4. Each row gives the failing case, its severity, the fix, and the test or run of
+this project that covers it. "Not yet covered" means that no test or run of the project shows the case yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A 5 uA NRL replica gives gm8 near 75 uS against a G_p below 1 uS, so r is near 90 and int1 latches at
+       every code.
+     - high
+     - Current-fed NRL with a head PMOS at Va, working in weak inversion at tens to hundreds of nA.
+     - int1 bench, gnet_ns at every code of the trim search (int1_gnet row)
+   * - DR2
+     - With the output common mode at Va the loads' V_SD equals the NRL's V_SG, which moves by 0.21 V over the
+       corners, so the loads reach triode at fast and int2's tails starve at slow.
+     - high
+     - The CMFB holds the outputs at V_CM, which the NRL does not set.
+     - int1 and int2 benches print the load and tail margins at every corner
+   * - DR3
+     - One 8 uA sink steered to one output gives 4 uA differential, so V_FS halves and the +0.5 FS step
+       overloads the loop.
+     - high
+     - Complementary DAC, a source of I_dac into each output and a steered sink of 2 I_dac.
+     - stair bench at tt (staircase_ideal); int1 bench prints v_fs_v
+   * - DR4
+     - A DAC common-mode current that does not scale with int2 leaves r2 near 1.0 at slow with int1's code.
+     - medium
+     - No common-mode DAC current; int2 uses int1's unit devices; r2 within 3% of r1.
+     - int2 bench at slow (int2_gnet row), r2_r1 printed
+   * - DR5
+     - An open-loop int1 with a 2 to 3 mV offset rails its outputs, so AC figures come from a wrong operating
+       point.
+     - high
+     - The int1 bench forces the outputs and takes G_net, Gm and the excess phase from currents; it fails when the
+       output offset at the operating point exceeds 20 mV.
+     - int1 bench (vout_os_mv) at every corner and in the mismatch samples; test of the extraction with a 2 mV
+       offset
+   * - DR6
+     - A voltage-fed cross-coupled pair grows like sinh, so G_net turns negative beyond about 60 mV of x1.
+     - medium
+     - Current-fed NRL; c1 of 0.15; gnet_ns is the least incremental G_net over a forced sweep of plus and minus
+       150 mV.
+     - int1 bench at every corner
+   * - DR7
+     - A square-law NRL drifts with mobility, which gives a right-half-plane pole at slow and 39.4 dB at fast.
+     - high
+     - Weak-inversion reference and NRL, so a code sets a current ratio that drifts about as 1/T; r0 of 0.62.
+     - int1 bench, dc_gain_db, gnet_ns and r_ratio at slow and fast with the 27 C code
+   * - DR8
+     - "r nearest 0.70" can't be applied from a measured leak, since G_p differs from die to die.
+     - medium
+     - Fit G_p and g0 to the leaks of all 16 codes and pick r nearest 0.62 without exceeding 0.65.
+     - trim search in every bench; unit test of the fit with known G_p and g0
+   * - DR9
+     - Full scale follows I_ref R, so transistor means move 5 to 17% FS from a model with a fixed V_FS.
+     - high
+     - The model takes V_FS and the DAC ratio of each corner from block simulations.
+     - int1 bench prints v_fs_v at every corner; model_error_pct is not yet covered (the model is not built)
+   * - DR10
+     - Gm1 of 40 uS gives a third harmonic of -60 to -64 dBc at -6 dBFS at slow.
+     - high
+     - Gm1 of 20 uS at 20 uA a side, C1 of 10.4 pF.
+     - not yet covered: the third-order coefficient feeds the model, which is not built
+   * - DR11
+     - int2's gate and drain share one common mode, so its pair reaches triode at fast and its tails at slow.
+     - medium
+     - c2 of 0.5, c1 of 0.15, headroom budgeted at the common mode less the peak.
+     - int2 bench prints its margins at every corner; stair at slow and fast
+   * - DR12
+     - With CLK running in power-down the clock path and the logic draw about 1 uA at fast.
+     - high
+     - An always-on NOR2 of CLK and PD is the first cell on CLK; the sequencer sits behind a PMOS header; always-on
+       gates hold DOUT and READY low.
+     - supply bench, pd_ua with CLK running, at every corner
+   * - DR13
+     - A supply ramp with PD low leaves the flip-flops in random states, so READY can rise before the reference.
+     - high
+     - The sequencer's reset is PD or not (bias_good and supply_good).
+     - wake bench, supply ramp with PD low, at every corner; the Icarus power-up case is not yet covered (the logic
+       bench is not built)
+   * - DR14
+     - A reference that never starts passes the start-up row on its leakage, or a failed measure keeps an old value.
+     - medium
+     - startup_us is judged against half of the expected current, prints 99 when not reached, and covers a
+       100 us supply ramp.
+     - ref bench at every corner; the planted fault that disconnects the start-up injector
+   * - DR15
+     - The staircase needs about 27 us of whole-circuit transient, about 13 minutes a run.
+     - medium
+     - stair is budgeted at 14 minutes a run and saves few nodes; no planted fault aims at a stair row.
+     - one timed stair run at slow (see the README)
+   * - DR16
+     - A PTAT DAC current shrinks V_FS to 0.156 V at -40 C, so a full-scale input overloads the loop.
+     - high
+     - The DAC takes a zero-TC current (PTAT plus V_GS/R) from the reference.
+     - int1 bench prints v_fs_v at every corner; stair at slow and fast
+   * - DR17
+     - V_CM tied to the NMOS threshold falls to 0.53 V at fast, leaving int1's pair 0.12 V of V_DS on the +0.5 FS
+       step.
+     - high
+     - V_CM from the centre tap of int1's degeneration plus about 0.38 V of I R.
+     - int1 bench at fast prints the pair margin with the step level and the x1 peak forced; int1_gain at fast
+   * - DR18
+     - int2's DAC sources carry 0.1125 of int1's current, so the DAC's share of G_p differs and r2 reaches 1.0 at
+       slow.
+     - high
+     - Cascoded DAC sources and sinks, adding under 1% to either G_p.
+     - int2 bench prints r2_r1 at every corner; int2_gnet at slow
+   * - DR19
+     - With bias_good alone, a 100 us supply ramp releases the sequencer near 0.5 to 0.65 V, long before the
+       loads have headroom.
+     - high
+     - The reset also waits for supply_good, which watches VDD - V_CM with hysteresis.
+     - wake bench holds VDD at 0.8 V with PD low (held_ready_max_v); the 100 us ramp of the whole circuit is not
+       yet covered
+   * - DR20
+     - A current-fed NRL keeps only 0.23 to 0.53 of its strength at an x1 of 75 mV, so a 70% rule can't be met.
+     - medium
+     - The measured G_net(x1) replaces the rule, and the model takes it as its leak.
+     - int1 bench prints nrl_strength_at_peak; the model is not built
+   * - DR21
+     - A NAND2 of CLK and an active-high PD toggles in power-down and stops the clock in active mode.
+     - medium
+     - A NOR2 of CLK and PD; the comparator samples on its falling edge.
+     - supply bench (pd_ua) and wake bench (ready_us)
+
+A near miss was also noted: at slow, V_CM near 0.6 V equals a short NMOS threshold, so the comparator's input pair
+is long-channel.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A code held from 27 C and 1.2 V meets -40 C at 1.32 V and 105 C at 1.08 V, which no locked corner runs.
+       There the loads' V_SD, and so G_p, move with the supply against the temperature drift of r.
+     - high
+     - The int1 and int2 benches hold the code over the four temperature and supply extremes of each process.
+     - own rows own_int1_gnet_cross, own_int1_gain_cross and own_int2_gnet_cross
+   * - R2
+     - Production reads a leak averaged over the x1 swing, which the weakened NRL makes look smaller, while the rule
+       was set from the leak at balance. The code chosen in production can then give r above 1 when cold.
+     - high
+     - The bit-stream measurement of the leak and its conversion to r at balance belong in the model and the
+       datasheet.
+     - not yet covered: needs the model; listed in signoff/pending
+   * - R3
+     - Only int1's leak is measured, so a few mV of threshold mismatch between the two NRL heads can turn int2's
+       G_net negative when cold, and no run samples int2's mismatch there.
+     - high
+     - int2 mismatch samples with int1's code at -40 C and 1.32 V.
+     - own row own_int2_gnet_cold_mismatch
+   * - R4
+     - At ff, 105 C and 1.08 V the loads get about 0.34 V, and supply_good may keep READY low at a legal supply.
+     - medium
+     - Headroom is budgeted at that crossing too, and wake runs there.
+     - own row own_wake_fast_low_supply (wake at the fast corner with VDD at 1.08 V)

@@ -1,0 +1,1 @@
+"""drytrim support code: simulation runner, measurements and trim rule."""

@@ -1,0 +1,82 @@
+# drytrim
+
+drytrim is a second-order continuous-time delta-sigma modulator hard macro on IHP SG13G2, built for the telemetry
+ADC of a power-management chip. It turns a differential input of 400 mV peak-to-peak full scale into a 1-bit stream
+at 12.8 MHz, aiming at 62 dB SNDR in a 50 kHz band, from a 1.2 V supply (1.08 to 1.32 V) over -40 to 105 C.
+
+Each of its two gm-C integrators is a degenerated NMOS-pair OTA whose output conductance is cancelled by a
+negative-resistance load (NRL): a current-fed, cross-coupled PMOS cell whose head current is set by a gate voltage Va.
+Va comes from a 4-bit rppd ladder on TRIM[3:0] that hangs from the supply and is fed by a copy of the reference
+current, so VDD - Va does not follow the supply. The code is chosen once at 27 C and 1.2 V and held.
+
+```
+ INP/INN --> INT1 --x1--> INT2 --x2--> CMP (StrongARM + SR) --q--> SEQ --> DOUT, READY
+  1 k/side    ^  Gm1,C1     ^  Gm2,C2         ^ CLK (NOR2 with PD)    |
+              +-- I_dac1 ---+--- I_dac2 <---- DAC <------ q          |
+ REF (beta multiplier, start-up, bias_good, supply_good) --> bias     | reset = PD or not (bias_good and supply_good)
+ LADDER (replica, rppd, TRIM[3:0]) --> Va, gate of each NRL head
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V nominal, 1.08 to 1.32 V |
+| INP, INN | analog input | 400 mV peak-to-peak differential full scale, 0.7 V common mode, driven through 1 kohm per side |
+| CLK | input | 12.8 MHz, 50% duty |
+| PD | input | power-down, active high, asynchronous |
+| TRIM[3:0] | input | NRL trim code, static, changed only while PD is high |
+| DOUT | output | bit stream, 1 means INP above INN, retimed on the falling edge of CLK, 0 while PD is high |
+| READY | output | rises once the loop has settled after PD falls, falls at once when PD rises |
+
+The bit-stream mean is m = (V(INP) - V(INN)) / V_FS with V_FS = I_dac1/Gm1, 0.2 V at typical.
+
+## Running it
+
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, Yosys, Python 3 with numpy and pytest, and `signoff`, the
+sign-off command installed on the design machines. `signoff` is the project's sign-off: only a run whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make` | synthesises the sequencer and runs the staircase at the typical corner, printing the three step means and their errors |
+| `make test` | runs the Python tests, then `signoff run` on each configuration in `signoff/` |
+| `make loop` | checks the loop coefficients and swings in a discrete-time loop |
+| `bash .ci/run` | installs what the checks use, builds from source and runs `make test` |
+
+While you design, run one bench at one corner with `signoff sim signoff/drytrim.toml BENCH --corner tt`.
+
+## Design notes
+
+The loop is a cascade of integrators with distributed feedback and a non-return-to-zero DAC, with c1 = Gm1/(C1 fs) =
+0.15, c2 = 0.5 and I_dac2 = 0.225 Gm2 V_FS. `make loop` runs the loop in discrete time: with ideal integrators it
+gives 83.5 dB SNDR at -6 dBFS in 16384 clocks, with the first-integrator state peaking at 77 mV and the second at
+68 mV (loop check, model).
+
+The trim code is chosen at 27 C and 1.2 V for the process corner. The bench measures int1's leak G_net at all 16
+codes with the outputs forced, fits G_p, g0 and q to G_net = G_p - g0 q^code, and picks the code whose
+r = g0 q^code / G_p is nearest 0.62 without exceeding 0.65. Production applies the same rule to the same 16 leaks;
+how the leak is read from the bit stream is not yet written (see signoff/pending).
+
+The sequencer holds the integrators shorted for 12 clocks after its reset is released and synchronised, runs the
+loop for 20 more clocks, then raises READY. Its reset is PD or not (bias_good and supply_good). supply_good watches
+VDD - V(VCM) against the loads' least V_SD and also requires VDD above about 0.95 V.
+
+Each design failure met so far has a note in doc/failures/, and the review of the plan is in doc/design_review.rst.
+
+## Layout of the project
+
+| Path | Contents |
+|---|---|
+| cells/ | one hand-written SPICE subcircuit a block; cells/wires/ holds each block's estimated wire loads |
+| rtl/ | the wake-up sequencer in SystemVerilog |
+| benches/ | the benches that signoff runs |
+| drytrim/ | the simulation runner, measurements and trim rule that the benches share |
+| scripts/ | sequencer synthesis, its SPICE netlister, and the loop check |
+| signoff/ | the configuration, its locked limits and the list of open items |
+| doc/ | the design review and the notes on design failures |
+| tests/ | Python tests, planted faults (tests/faults) and the project's own test inputs (tests/cases) |
