@@ -16,6 +16,7 @@ INPUT_FS = 0.25
 X_BOUND = 0.15
 CM_BOUND = 0.02
 BIAS_BOUND = 0.005
+NEVER = 99.0
 
 STATES = "v(xdut.x1p)-v(xdut.x1n) v(xdut.x2p)-v(xdut.x2n) (v(xdut.x1p)+v(xdut.x1n))/2-v(xdut.vcm) v(xdut.ib1)"
 
@@ -40,7 +41,11 @@ def judge(label, release, result, vdd):
     times, ready, state_times, states = result
     rise = measure.crossing_time(times, ready, vdd / 2, rising=True, after=release)
     if rise is None:
-        raise measure.MeasureError(f"READY never rose in the {label} case")
+        # Print a time far over the limit, so that a READY that never rises is judged and not lost.
+        print(f"{label}: READY never rose", flush=True)
+        print(f"ready_us = {NEVER:.1f}", flush=True)
+        print(f"settle_margin_us = {-NEVER:.1f}", flush=True)
+        return
     x1, x2, common, bias = states
     final_bias = np.mean(bias[state_times > state_times[-1] - 0.2e-6])
     settled = measure.settle_time(state_times, [x1, x2, common, bias - final_bias], [X_BOUND, X_BOUND, CM_BOUND, BIAS_BOUND], release)
