@@ -42,8 +42,9 @@ wrdata supply.dat v(ready) supply_current
         raise measure.MeasureError("READY did not rise before the active window")
 
     # average each window over time, since the steps are uneven
-    print(f"pd_ua = {measure.time_average(times, current, PD_FALL - 1e-6, PD_FALL) * 1e6:.5f}", flush=True)
-    print(f"active_ma = {measure.time_average(times, current, ACTIVE_FROM, STOP) * 1e3:.5f}", flush=True)
+    # print magnitudes, since a leakage average can come out a fraction of a nA below zero
+    print(f"pd_ua = {abs(measure.time_average(times, current, PD_FALL - 1e-6, PD_FALL)) * 1e6:.5f}", flush=True)
+    print(f"active_ma = {abs(measure.time_average(times, current, ACTIVE_FROM, STOP)) * 1e3:.5f}", flush=True)
     return 0
 
 

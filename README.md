@@ -19,7 +19,35 @@ current, so VDD - Va does not follow the supply. The code is chosen once at 27 C
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (hand-written cells with estimated wire loads; no layout is drawn yet),
+from the whole `signoff run signoff/drytrim.toml` made before this release of the files, in build/signoff-full.
+A row marked "pending" is unmet and stands in signoff/pending with its reason.
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| int1 DC gain after trim (dB) | >= 40 | 44.8 | 47.7 | 39.2 | pending (fast) |
+| int1 net output conductance (nS) | > 0 | 113.6 | 75.3 | 236.7 | met |
+| int1 net output conductance, 5 mismatch samples (nS) | > 0 | 103 to 116 | | | met |
+| int1 excess phase (deg) | <= 3 | 0.35 | 0.26 | 0.65 | met |
+| int2 net output conductance (nS) | > 0 | 95.4 | 41.4 | 338.3 | met |
+| CMFB phase margin, int1 / int2 (deg) | >= 45 | 62.8 / 59.0 | 65.6 / 61.3 | 61.1 / 59.9 | met |
+| Reference start-up, PD release / 100 us ramp (us) | <= 2 | 0.58 / 0 | 1.17 / 0 | 0.36 / 0 | met |
+| PD falling to READY, PD release / supply ramp (us) | <= 5 | 2.83 / 2.28 | 3.06 / 2.52 | 2.67 / 2.44 | met |
+| READY margin after settling (us) | >= 0 | 2.08 / 2.25 | 1.27 / 1.39 | 1.74 / 2.44 | met |
+| Power-down current, CLK running (uA) | <= 1 | 0.024 | 0.000 | 1.042 | pending (fast) |
+| Active current (mA) | <= 0.75 | 0.168 | | | met |
+| Staircase against ideal (%FS) | <= 2 | 1.10 (5 mismatch samples: up to 3.11, one run stopped) | 3.72 (no row) | 1.71 (no row) | met at tt; samples pending |
+| Staircase against best line (%FS) | <= 1 | 0.02 | 0.02 | 0.06 | met |
+| SNDR at -6 dBFS (dB, model) | >= 62 | | | | pending (model not built) |
+
+Further figures of the same run: trim code 4 (tt), 3 (slow) and 6 (fast); V_FS = I_dac1/Gm1 of 0.208 V (tt),
+0.233 V (slow) and 0.188 V (fast); int1's output common mode V(VCM) of 0.74 V, 0.60 V and 0.85 V. READY stays
+low with VDD held at 0.8 V at every corner. At ff, 105 C and 1.08 V READY never rises, because V(VCM) sits
+0.23 V below the supply and supply_good waits for 0.31 V (pending). The project's own rows that hold the 27 C code
+over -40 and 105 C at 1.08 and 1.32 V are unmet (see signoff/pending).
+
+A staircase run at slow takes about 24 minutes on one thread, over the 14 minutes budgeted, because the whole
+circuit needs ngspice's largest step held at 0.5 ns (see the design failure note on the supply decoupling).
 
 ## Ports
 
