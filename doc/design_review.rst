@@ -102,7 +102,7 @@ First review
      - The staircase needs about 27 us of whole-circuit transient, about 13 minutes a run.
      - medium
      - stair is budgeted at 14 minutes a run and saves few nodes; no planted fault aims at a stair row.
-     - one timed stair run at slow (see the README)
+     - one timed stair run at slow took about 24 minutes on one thread, over the budget; listed in signoff/pending
    * - DR16
      - A PTAT DAC current shrinks V_FS to 0.156 V at -40 C, so a full-scale input overloads the loop.
      - high
@@ -158,7 +158,8 @@ Second review
        There the loads' V_SD, and so G_p, move with the supply against the temperature drift of r.
      - high
      - The int1 and int2 benches hold the code over the four temperature and supply extremes of each process.
-     - own rows own_int1_gnet_cross, own_int1_gain_cross and own_int2_gnet_cross
+     - own rows own_int1_gnet_cross, own_int1_gain_cross and own_int2_gnet_cross, which the schematic does not yet meet
+       at fast (and own_int1_gain_cross nowhere); listed in signoff/pending
    * - R2
      - Production reads a leak averaged over the x1 swing, which the weakened NRL makes look smaller, while the rule
        was set from the leak at balance. The code chosen in production can then give r above 1 when cold.
@@ -171,9 +172,10 @@ Second review
        G_net negative when cold, and no run samples int2's mismatch there.
      - high
      - int2 mismatch samples with int1's code at -40 C and 1.32 V.
-     - own row own_int2_gnet_cold_mismatch
+     - own row own_int2_gnet_cold_mismatch, which one of five samples misses (-0.70 nS); listed in signoff/pending
    * - R4
      - At ff, 105 C and 1.08 V the loads get about 0.34 V, and supply_good may keep READY low at a legal supply.
      - medium
      - Headroom is budgeted at that crossing too, and wake runs there.
-     - own row own_wake_fast_low_supply (wake at the fast corner with VDD at 1.08 V)
+     - own row own_wake_fast_low_supply (wake at the fast corner with VDD at 1.08 V), where READY never rises on the
+       schematic; listed in signoff/pending
