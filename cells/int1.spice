@@ -2,10 +2,10 @@
 .subckt int1 VDD VSS PD RST IB VA VCM INP INN OUTP OUTN
 
 * control inverters
-XMPDBN PDB PD VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMPDBP PDB PD VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMRSBN RSTB RST VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMRSBP RSTB RST VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMPDBN PDB PD VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; logic only, 0.5 um for low leakage
+XMPDBP PDB PD VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; logic only, 0.5 um for low leakage
+XMRSBN RSTB RST VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; logic only, 0.5 um for low leakage
+XMRSBP RSTB RST VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; logic only, 0.5 um for low leakage
 
 * bias diode and NMOS mirrors
 XMB IB IB VSS VSS sg13_lv_nmos w=5u l=4u ng=2 as=1.125p ad=1.125p ps=8.4u pd=8.4u ; two N units (2.5u/4u at 2.5 uA), 5 uA from the reference
@@ -45,13 +45,13 @@ XMC2 OUTN PC VDD VDD sg13_lv_pmos w=10u l=4u ng=4 as=1.875p ad=1.875p ps=14u pd=
 
 * negative-resistance load
 XM9A1 H9A1 VA VDD VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; head, stack of four R units in weak inversion
-XM9A2 H9A2 VA H9A1 VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u
-XM9A3 H9A3 VA H9A2 VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u
-XM9A4 H VA H9A3 VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u
+XM9A2 H9A2 VA H9A1 VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; as XM9A1
+XM9A3 H9A3 VA H9A2 VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; as XM9A1
+XM9A4 H VA H9A3 VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; as XM9A1
 XM9B1 H9B1 VA VDD VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; second stack
-XM9B2 H9B2 VA H9B1 VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u
-XM9B3 H9B3 VA H9B2 VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u
-XM9B4 H VA H9B3 VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u
+XM9B2 H9B2 VA H9B1 VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; as XM9B1
+XM9B3 H9B3 VA H9B2 VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; as XM9B1
+XM9B4 H VA H9B3 VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; as XM9B1
 XM5 OUTP OUTP H H sg13_lv_pmos w=2u l=2u ng=2 as=0.6p ad=0.6p ps=5.2u pd=5.2u ; diode pair, two NRL units of 1u/2u, weak inversion with V_SG above 4 U_T at ff and 105 C
 XM6 OUTN OUTN H H sg13_lv_pmos w=2u l=2u ng=2 as=0.6p ad=0.6p ps=5.2u pd=5.2u ; as M5
 XM7 OUTP OUTN H H sg13_lv_pmos w=6u l=2u ng=6 as=1.8p ad=1.8p ps=15.6u pd=15.6u ; cross-coupled pair, six NRL units
@@ -61,19 +61,19 @@ XM8 OUTN OUTP H H sg13_lv_pmos w=6u l=2u ng=6 as=1.8p ad=1.8p ps=15.6u pd=15.6u 
 XC1A OUTP OUTN cap_cmim w=54.5u l=54.5u ; 4.45 pF half, C1 of 10.4 pF with the common-mode pair
 XC1B OUTN OUTP cap_cmim w=54.5u l=54.5u ; anti-parallel half
 XCCP OUTP VSS cap_cmim w=44.7u l=44.7u ; 3 pF common-mode load, sets the CMFB unity gain below the PC pole
-XCCN OUTN VSS cap_cmim w=44.7u l=44.7u
+XCCN OUTN VSS cap_cmim w=44.7u l=44.7u ; as XCCP
 
 * reset switch
 XMRN OUTP RST OUTN VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; long channel keeps the off leak far below G_p
-XMRP OUTP RSTB OUTN VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMRP OUTP RSTB OUTN VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; PMOS half of the reset switch, twice the NMOS width for a flat on-resistance
 
 * power-down switches
-XMPD1 IB PD VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMPD2 PB PDB VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMPD3 PC PDB VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMPD4 OUTP PD VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMPD5 OUTN PD VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMPD6 CG PD VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMPD1 IB PD VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; holds the bias diode off in power-down, switch only
+XMPD2 PB PDB VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; holds the load bias off in power-down, switch only
+XMPD3 PC PDB VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; holds the CMFB bias off in power-down, switch only
+XMPD4 OUTP PD VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; output to VSS in power-down, long for a low off leak
+XMPD5 OUTN PD VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; as XMPD4
+XMPD6 CG PD VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; cascode gate to VSS in power-down, long for a low off leak
 
 .include wires/int1.spice
 .ends int1

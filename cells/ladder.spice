@@ -7,9 +7,9 @@ XR2 L3 L2 VSS rppd w=2u l=42.2u b=0 ; four steps plus the switch on-resistance
 XR1 L2 L1 VSS rppd w=2u l=21.1u b=0 ; two steps plus the switch on-resistance
 XR0 L1 L0 VSS rppd w=2u l=10.5u b=0 ; one step, 1.37 kohm, 9 percent in head current
 XMS3 L3 TRIM3 VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8 as=6.75p ad=6.75p ps=47.7u pd=47.7u ; wide so that its on-resistance is a small part of a step
-XMS2 L2 TRIM2 L3 VDD sg13_lv_pmos w=40u l=0.13u ng=8 as=6.75p ad=6.75p ps=47.7u pd=47.7u
-XMS1 L1 TRIM1 L2 VDD sg13_lv_pmos w=40u l=0.13u ng=8 as=6.75p ad=6.75p ps=47.7u pd=47.7u
-XMS0 L0 TRIM0 L1 VDD sg13_lv_pmos w=40u l=0.13u ng=8 as=6.75p ad=6.75p ps=47.7u pd=47.7u
+XMS2 L2 TRIM2 L3 VDD sg13_lv_pmos w=40u l=0.13u ng=8 as=6.75p ad=6.75p ps=47.7u pd=47.7u ; as XMS3
+XMS1 L1 TRIM1 L2 VDD sg13_lv_pmos w=40u l=0.13u ng=8 as=6.75p ad=6.75p ps=47.7u pd=47.7u ; as XMS3
+XMS0 L0 TRIM0 L1 VDD sg13_lv_pmos w=40u l=0.13u ng=8 as=6.75p ad=6.75p ps=47.7u pd=47.7u ; as XMS3
 XRZ L0 RS VSS rppd w=2u l=4u b=0 ; offset R0
 
 * head replica, forty R units in weak inversion
