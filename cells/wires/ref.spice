@@ -17,3 +17,12 @@ XCW15 da VDD cparasitic c=5f
 XCW16 sgb VSS cparasitic c=5f
 XCW17 cg VSS cparasitic c=5f
 XCW18 cgb VSS cparasitic c=5f
+XCW19 cr VSS cparasitic c=5f
+XCW20 crb VSS cparasitic c=5f
+XCW21 hr VSS cparasitic c=2f
+XCW22 dr VDD cparasitic c=5f
+XCW23 vq VSS cparasitic c=10f
+XCW24 vk VSS cparasitic c=10f
+XCW25 sx VSS cparasitic c=10f
+XCW27 VCM VSS cparasitic c=10f
+XCW28 dra VSS cparasitic c=2f
