@@ -92,10 +92,10 @@ XRK vk VSS VSS rppd w=2u l=2223u b=0 $ 289 kohm, 0.43 V at 27 C from 1.5 uA
 * supply_good comparator, VCM against the higher need
 * cr rises when VCM wins. Every pull-up of cr is a PMOS mirror that carries no current until the
 * reference runs, while NMOS devices leak down, so a starved comparator reads not good.
-XMRA dra VCM tr VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ long for offset
+XMRA dra VCM tr VSS sg13_lv_nmos w=8u l=2u ng=2 as=2.4p ad=2.4p ps=17.2u pd=17.2u $ two units, so a lone need trips n U_T ln 2 low and two equal needs trip at their level
 XMRS dr PDB dra VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ opens MRA in power-down, where VCM may still be up and XMD10 holds dr high
-XMRB cr vq tr VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ as MRA
-XMRC cr vk tr VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ as MRA, so this side follows the higher need
+XMRB cr vq tr VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ one unit of MRA, long for offset
+XMRC cr vk tr VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ as MRB, so this side follows the higher need
 XMRT tr ng fr VSS sg13_lv_nmos w=16u l=1u ng=4 as=4.8p ad=4.8p ps=34.4u pd=34.4u $ 2 uA tail
 XMRL dr dr VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ mirror load
 XMRM cr dr VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ mirror load
