@@ -9,8 +9,8 @@ XMI2 PDB PD VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6
 * power-down footers
 * A long lv NMOS leaks at V_GS = 0, so each branch whose drain is held high in power-down is opened by a
 * minimum-length footer of its own. A footer shared with a diode would leak back through the diode, whose
-* drain power-down holds low. Each footer is sized for about 0.4 mA/um, and mirrors whose input has none
-* get a matched footer too.
+* drain power-down holds low. A mirror input gets a matched footer at the same current density as its
+* copies (1 um for each 2.5 uA in the core, 1 um for each 4 uA under RT), and no footer drops more than 4 mV.
 XMF1 f1 PDB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ M1A, matches XMF2
 XMF2 f2 PDB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ M2 and the start-up pull-down, whose drains pg holds high
 XMF13 f13 PDB VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.2u pd=2.2u $ ILAD sink, the ladder pulls its drain up
