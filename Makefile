@@ -2,23 +2,38 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+SEQ_GATES := build/seq/drytrim_seq.v
 SEQ := build/seq/drytrim_seq.spice
+SEQ_VVP := build/seq/drytrim_seq.vvp
 
 .PHONY: all stair seq test pytest signoff loop clean
 
 all: stair
 
 # synthesise the sequencer onto the kit's standard cells
-seq: $(SEQ)
+seq: $(SEQ) $(SEQ_VVP)
 
-$(SEQ): rtl/drytrim_seq.sv scripts/synth_seq.tcl scripts/seq_to_spice.py
+$(SEQ_GATES): rtl/drytrim_seq.sv scripts/synth_seq.tcl
 	mkdir -p build/seq
 	TMPDIR=/tmp yosys -q -c scripts/synth_seq.tcl
-	$(PYTHON) scripts/seq_to_spice.py build/seq/drytrim_seq.v $@
 
-# run the staircase at the typical corner
-stair: $(SEQ)
-	signoff sim signoff/drytrim.toml stair --corner tt --out build/signoff/stair
+# netlist the gates on the kit's transistor-level cells
+$(SEQ): $(SEQ_GATES) scripts/seq_to_spice.py
+	$(PYTHON) scripts/seq_to_spice.py $(SEQ_GATES) $@
+
+# compile the gates with the kit's cell models for the staircase's co-simulation
+# Icarus rejects the models' ifnone edge paths, so a copy without them is compiled. Every path delay in the
+# models is zero and Icarus ignores specify blocks by default, so the function is unchanged.
+$(SEQ_VVP): $(SEQ_GATES) $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v
+	sed '/^[[:space:]]*ifnone[[:space:]]*$$/{N;d}' $(KIT_VERILOG)/sg13g2_stdcell.v > build/seq/sg13g2_stdcell_icarus.v
+	printf '`timescale 1ns / 10ps\n' > build/seq/timescale.v
+	iverilog -g2012 -s drytrim_seq -o $@ build/seq/timescale.v $(SEQ_GATES) build/seq/sg13g2_stdcell_icarus.v \
+		$(KIT_VERILOG)/sg13g2_udp.v
+
+# run the nominal staircase at the typical corner, without the mismatch samples
+stair: seq
+	signoff sim signoff/drytrim.toml stair --corner tt --samples 0 --out build/signoff/stair
 
 # check the loop coefficients in a discrete-time loop
 loop:
@@ -26,10 +41,10 @@ loop:
 
 test: pytest signoff
 
-pytest: $(SEQ)
+pytest: seq
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(SEQ)
+signoff: seq
 	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
 
 clean:

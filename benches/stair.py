@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """Staircase bench"""
 
+import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
 import numpy as np
 
@@ -15,6 +17,29 @@ STEP_CLOCKS = 100
 MEAN_CLOCKS = 80
 PD_FALL = 0.5e-6
 START = PD_FALL + 5.0e-6
+GATES = ROOT / "build/seq/drytrim_seq.v"
+COMPILED = ROOT / "build/seq/drytrim_seq.vvp"
+
+
+def sequencer_cells():
+    """The netlist to simulate, with the sequencer as its gate netlist in Icarus unless told otherwise.
+
+    DRYTRIM_SEQUENCER=transistors keeps the kit's transistor-level cells, to compare the two by hand."""
+    choice = os.environ.get("DRYTRIM_SEQUENCER", "icarus")
+    if choice == "transistors":
+        print("sequencer: transistor-level kit cells", flush=True)
+        return None
+    if choice != "icarus":
+        raise sim.SimulationError(f"DRYTRIM_SEQUENCER is {choice!r}, not icarus or transistors")
+    for path in (GATES, COMPILED):
+        if not path.is_file():
+            raise sim.SimulationError(f"{path} is missing: run make seq")
+    print(f"sequencer: gate netlist {GATES.relative_to(ROOT)} with the kit's cell models in Icarus, through d_cosim",
+          flush=True)
+    cells = sim.workdir() / "cells_cosim.spice"
+    replacement = top.cosim_sequencer(COMPILED, GATES.read_text())
+    cells.write_text(top.swap_sequencer(sim.netlist().read_text(), replacement))
+    return cells
 
 
 def main():
@@ -35,12 +60,12 @@ def main():
 
 .control
 save v(dout) v(ready) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-tran {top.TRAN_STEP:.3g} {stop:.6g} uic
+{top.transient(stop)}
 wrdata stair_out.dat v(dout) v(ready)
 wrdata stair_states.dat v(xdut.x1p)-v(xdut.x1n) v(xdut.x2p)-v(xdut.x2n)
 .endc
 """
-    sim.run("stair", body, minutes=40)
+    sim.run("stair", body, minutes=40, cells=sequencer_cells())
     times, (dout, ready) = sim.table(sim.workdir() / "stair_out.dat", 2)
     times = np.asarray(times)
 
@@ -77,6 +102,6 @@ wrdata stair_states.dat v(xdut.x1p)-v(xdut.x1n) v(xdut.x2p)-v(xdut.x2n)
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (sim.SimulationError, measure.MeasureError) as error:
+    except (sim.SimulationError, measure.MeasureError, top.NetlistError) as error:
         print(f"stair failed: {error}", flush=True)
         sys.exit(1)

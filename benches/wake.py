@@ -13,10 +13,16 @@ from drytrim import measure, sim, top, trim
 
 HOLD_LEVEL = 0.8
 INPUT_FS = 0.25
-X_BOUND = 0.15
 CM_BOUND = 0.02
 BIAS_BOUND = 0.005
 NEVER = 99.0
+
+# The states count as settled once they stay within the swing of the running loop, taken from the last
+# 2 us of the release case, 25 clocks in which a 0.25 FS input repeats its bit pattern several times. The
+# 10% allowance covers the pattern's small changes from one repeat to the next.
+RUNNING_WINDOW = 2e-6
+SWING_ALLOWANCE = 1.1
+X1_PLANNED_PEAK = 0.075
 
 STATES = "v(xdut.x1p)-v(xdut.x1n) v(xdut.x2p)-v(xdut.x2n) (v(xdut.x1p)+v(xdut.x1n))/2-v(xdut.vcm) v(xdut.ib1)"
 
@@ -26,7 +32,7 @@ def run_case(name, code, supply, pd, stop):
 
 .control
 save v(ready) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcm) v(xdut.ib1)
-tran {top.TRAN_STEP:.3g} {stop:.6g} uic
+{top.transient(stop)}
 wrdata {name}_ready.dat v(ready)
 wrdata {name}_states.dat {STATES}
 .endc
@@ -37,7 +43,28 @@ wrdata {name}_states.dat {STATES}
     return np.asarray(times), np.asarray(ready), np.asarray(state_times), [np.asarray(state) for state in states]
 
 
-def judge(label, release, result, vdd):
+def running_bounds(result, vdd):
+    """Settling bounds for x1 and x2 from their peaks over the last part of a record with the loop running.
+
+    None when READY never rose, which judge() reports as such."""
+    times, ready, state_times, states = result
+    end = state_times[-1]
+    rise = measure.crossing_time(times, ready, vdd / 2, rising=True)
+    if rise is None:
+        return None
+    if rise > end - RUNNING_WINDOW:
+        raise measure.MeasureError("READY rose inside the window that sets the running swing")
+    x1_peak, x2_peak = (measure.peak(state_times, state, end - RUNNING_WINDOW, end) for state in states[:2])
+    print(f"x1_running_peak_mv = {x1_peak * 1e3:.2f}", flush=True)
+    print(f"x2_running_peak_mv = {x2_peak * 1e3:.2f}", flush=True)
+
+    # reject a railed loop, whose swing would be a bound that nothing exceeds
+    if x1_peak > 2 * X1_PLANNED_PEAK:
+        raise measure.MeasureError(f"x1 peaks at {x1_peak * 1e3:.0f} mV in the running loop, over twice the planned swing")
+    return SWING_ALLOWANCE * x1_peak, SWING_ALLOWANCE * x2_peak
+
+
+def judge(label, release, result, vdd, bounds):
     times, ready, state_times, states = result
     rise = measure.crossing_time(times, ready, vdd / 2, rising=True, after=release)
     if rise is None:
@@ -46,9 +73,11 @@ def judge(label, release, result, vdd):
         print(f"ready_us = {NEVER:.1f}", flush=True)
         print(f"settle_margin_us = {-NEVER:.1f}", flush=True)
         return
+    if bounds is None:
+        raise measure.MeasureError(f"{label}: READY rose, but the release case gave no running swing to settle to")
     x1, x2, common, bias = states
     final_bias = np.mean(bias[state_times > state_times[-1] - 0.2e-6])
-    settled = measure.settle_time(state_times, [x1, x2, common, bias - final_bias], [X_BOUND, X_BOUND, CM_BOUND, BIAS_BOUND], release)
+    settled = measure.settle_time(state_times, [x1, x2, common, bias - final_bias], [*bounds, CM_BOUND, BIAS_BOUND], release)
     print(f"{label}: READY {(rise - release) * 1e6:.3f} us, settled {(settled - release) * 1e6:.3f} us after release", flush=True)
     print(f"ready_us = {(rise - release) * 1e6:.4f}", flush=True)
     print(f"settle_margin_us = {(rise - settled) * 1e6:.4f}", flush=True)
@@ -72,8 +101,10 @@ def main():
         futures = {case: pool.submit(run_case, case, *arguments) for case, arguments in cases.items()}
         results = {case: future.result() for case, future in futures.items()}
 
-    judge("PD release", release, results["release"], vdd)
-    judge("supply ramp", ramp_end, results["ramp"], vdd)
+    # settle to the running loop's own swing
+    bounds = running_bounds(results["release"], vdd)
+    judge("PD release", release, results["release"], vdd, bounds)
+    judge("supply ramp", ramp_end, results["ramp"], vdd, bounds)
 
     # READY must stay low while the supply is held below its range
     times, ready, _, _ = results["ramp"]

@@ -19,7 +19,7 @@ XCKC clk_cmp_n CLK run VDD VSS sg13g2_nand2_1
 
 * sequencer supply header
 XMH vdd_seq pd_a VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4 as=1.2e-12 ad=1.2e-12 ps=10.4u pd=10.4u ; long L for low leakage at ff 105 C, about 1.2 kohm on
-XCH VSS vdd_seq VSS VSS sg13_lv_nmos w=10u l=10u ng=2 as=3p ad=3p ps=20.6u pd=20.6u ; about 1 pF of gate holds the logic supply through each clock edge
+XCH vdd_seq VSS vdd_seq vdd_seq sg13_lv_pmos w=10u l=10u ng=2 as=3p ad=3p ps=20.6u pd=20.6u ; about 1 pF of gate holds the logic supply through each clock edge; PMOS, because the NMOS of this size stopped a mismatch run
 
 * wake-up sequencer on the switched supply
 XSEQ clk_n pd_a bias_good supply_good q int_reset_s ready_s dout_s vdd_seq VSS drytrim_seq

@@ -127,3 +127,65 @@ def settle_time(times, deviations, bounds, release):
     if last == len(times) - 1:
         raise MeasureError("still out of bounds at the end of the record")
     return float(times[last + 1])
+
+
+def peak(times, values, start, stop):
+    """The largest magnitude of a waveform between two moments."""
+    times = _finite(times, "time")
+    values = _finite(values, "waveform")
+    if times.shape != values.shape:
+        raise MeasureError("time and waveform differ in length")
+    if start < times[0] or stop > times[-1] or stop <= start:
+        raise MeasureError("the window lies outside the record")
+    inside = (times >= start) & (times <= stop)
+    if inside.sum() < 2:
+        raise MeasureError("the window holds fewer than two samples")
+    return float(np.max(np.abs(values[inside])))
+
+
+def decision_delays(times, volts, edges, signs, threshold, window):
+    """Delay from each clock edge to the output crossing the threshold in the direction of its expected decision.
+
+    signs holds +1 where the output must rise and -1 where it must fall. A crossing that does not come within
+    window after its edge, or an output that ends the window on the wrong side, raises MeasureError."""
+    times = _finite(times, "time")
+    volts = _finite(volts, "waveform")
+    edges = _finite(edges, "edge times")
+    signs = _finite(signs, "decisions")
+    if times.shape != volts.shape:
+        raise MeasureError("time and waveform differ in length")
+    if edges.shape != signs.shape:
+        raise MeasureError("each edge needs its decision")
+    if not np.all(np.isin(signs, (-1.0, 1.0))):
+        raise MeasureError("a decision is neither +1 nor -1")
+    delays = []
+    for edge, sign in zip(edges, signs):
+        if edge < times[0] or edge + window > times[-1]:
+            raise MeasureError(f"the window after the edge at {edge:.4g} s lies outside the record")
+        crossing = crossing_time(times, volts, threshold, rising=sign > 0, after=edge)
+        final = np.interp(edge + window, times, volts)
+        if crossing is None or crossing > edge + window or (final > threshold) != (sign > 0):
+            raise MeasureError(f"no {'rising' if sign > 0 else 'falling'} decision within {window:.3g} s "
+                               f"of the edge at {edge:.4g} s")
+        delays.append(crossing - edge)
+    return delays
+
+
+def edge_error_db(spread, period, oversampling, amplitude=0.5):
+    """SNR limit, in dB, that a data-dependent DAC edge spread alone gives.
+
+    Each clock's error charge is taken as I_dac times the whole spread, against I_dac times the period, so the
+    error's power is (spread/period)^2 of full scale, with no noise shaping, and 1/oversampling of it falls in the
+    band. The signal is a sine of the given amplitude, full scale being the DAC's +-1 (0.5 is -6 dBFS)."""
+    if spread < 0 or period <= 0 or oversampling < 1 or amplitude <= 0:
+        raise MeasureError("the spread must not be negative, and the period, oversampling and amplitude must be positive")
+    if spread == 0:
+        return math.inf
+    signal_rms = amplitude / math.sqrt(2)
+    error_rms = spread / period / math.sqrt(oversampling)
+    return 20 * math.log10(signal_rms / error_rms)
+
+
+def sndr_cost_db(sndr_db, limit_db):
+    """How far an independent error at limit_db lowers an SNDR of sndr_db."""
+    return 10 * math.log10(1 + 10 ** ((sndr_db - limit_db) / 10))

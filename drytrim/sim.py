@@ -58,12 +58,12 @@ def corner():
         raise SimulationError(f"{missing} is not set: run the bench through signoff") from None
 
 
-def run(name, body, head=None, minutes=30):
+def run(name, body, head=None, minutes=30, cells=None):
     """Run one deck in the bench folder and return its log. Any ngspice error raises SimulationError."""
     folder = workdir()
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
-    deck.write_text(f"* {name}\n.include \"{head or header()}\"\n.include \"{netlist()}\"\n{body}\n.end\n")
+    deck.write_text(f"* {name}\n.include \"{head or header()}\"\n.include \"{cells or netlist()}\"\n{body}\n.end\n")
     print(f"running {name}", flush=True)
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,

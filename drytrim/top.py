@@ -1,10 +1,13 @@
 """Stimulus for the whole-circuit benches"""
 
+import re
+
 PERIOD = 1 / 12.8e6
 EDGE = 0.2e-9
-# The print step is also ngspice's largest step. At 2 ns to 10 ns the whole-circuit runs stopped with
-# "Timestep too small" near logic and comparator events, so it stays at 0.5 ns.
+# Print every 0.5 ns but let ngspice step up to 2 ns. A largest step of 4 ns, or 2 ns as the print step too,
+# stopped with "Timestep too small" as supply_good switched near 0.6 us.
 TRAN_STEP = 0.5e-9
+TRAN_MAX = 2e-9
 
 # Every whole-circuit run starts from zero with uic and ramps the supply, because the operating point of the
 # powered-down macro did not converge at slow.
@@ -39,10 +42,14 @@ def power_up(vdd, pd_fall, rise=RISE):
 
 def deck(code, supply, pd, levels=((0.0, 0.0),), clock_start=0.0):
     """Sources and the macro. supply and pd are PWL points; levels are (time, differential input in V) pairs."""
-    lines = ["* supply through its pin, with the board's bypass capacitor",
+    lines = ["* KLU halves the time of each sparse solve",
+             ".options klu",
+             "",
+             "* supply with the board's bypass capacitor, then the macro's pin current through VPIN",
              f"VSUP vdd_src 0 {pwl(supply)}",
-             "RSUP vdd_src vdd 0.5",
-             "CSUP vdd 0 100p",
+             "RSUP vdd_src vdd_board 0.5",
+             "CSUP vdd_board 0 100p",
+             "VPIN vdd_board vdd 0",
              "",
              "* clock, power-down and trim through their drivers",
              f"VCLK clk_src 0 PULSE(0 {{vdd}} {clock_start + PERIOD / 2:.6g} {EDGE} {EDGE} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})",
@@ -67,3 +74,113 @@ def deck(code, supply, pd, levels=((0.0, 0.0),), clock_start=0.0):
               "",
               "XDUT vdd 0 inp inn clk pd trim0 trim1 trim2 trim3 dout ready drytrim"]
     return "\n".join(lines)
+
+
+def transient(stop):
+    """The tran line of a whole-circuit run from zero."""
+    return f"tran {TRAN_STEP:.3g} {stop:.6g} 0 {TRAN_MAX:.3g} uic"
+
+
+# Sequencer as its gate netlist in Icarus
+SEQUENCER = "drytrim_seq"
+SEQUENCER_INPUTS = ("clk", "pd", "bias_good", "supply_good", "q")
+SEQUENCER_OUTPUTS = ("int_reset", "ready", "dout")
+BRIDGE_DELAY = 0.1e-9
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def sequencer_pins(verilog):
+    """Inputs and outputs of the synthesised sequencer, each in the order of the module's port list."""
+    header = re.search(rf"\bmodule\s+{SEQUENCER}\s*\(([^)]*)\)\s*;", verilog)
+    if not header:
+        raise NetlistError(f"the gate netlist holds no module {SEQUENCER}")
+    ports = [port.strip() for port in header[1].split(",")]
+    direction = {name: kind for kind, name in re.findall(r"^\s*(input|output)\s+(\w+)\s*;", verilog, re.M)}
+    if set(direction) != set(ports):
+        raise NetlistError("the sequencer's port list and its input and output declarations differ")
+    return ([port for port in ports if direction[port] == "input"],
+            [port for port in ports if direction[port] == "output"])
+
+
+def cosim_sequencer(vvp, verilog):
+    """A drytrim_seq subcircuit that runs the compiled gate netlist in Icarus through d_cosim.
+
+    d_cosim maps its input and output vectors onto the module's inputs and outputs in port order, so the
+    order is checked against the gate netlist. The bridges switch at half the supply."""
+    inputs, outputs = sequencer_pins(verilog)
+    if tuple(inputs) != SEQUENCER_INPUTS or tuple(outputs) != SEQUENCER_OUTPUTS:
+        raise NetlistError(f"the sequencer's pins are {inputs} and {outputs}, not {SEQUENCER_INPUTS} and {SEQUENCER_OUTPUTS}")
+    analog_in = " ".join(SEQUENCER_INPUTS)
+    digital_in = " ".join(f"d_{name}" for name in SEQUENCER_INPUTS)
+    digital_out = " ".join(f"d_{name}" for name in SEQUENCER_OUTPUTS)
+    analog_out = " ".join(SEQUENCER_OUTPUTS)
+    delay = f"{BRIDGE_DELAY:.3g}"
+    return "\n".join([
+        f".subckt {SEQUENCER} {analog_in} {analog_out} VDD VSS",
+        f"ASEQIN [{analog_in}] [{digital_in}] seq_in",
+        f"ASEQ [{digital_in}] [{digital_out}] seq_gates",
+        f"ASEQOUT [{digital_out}] [{analog_out}] seq_out",
+        f".model seq_in adc_bridge in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay={delay} fall_delay={delay}",
+        f'.model seq_gates d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={delay}',
+        f".model seq_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{0.5*vdd}} t_rise={delay} t_fall={delay}",
+        ".ends"])
+
+
+def swap_sequencer(netlist, replacement):
+    """The netlist with its one transistor-level drytrim_seq subcircuit replaced."""
+    block = re.compile(rf"^\.subckt\s+{SEQUENCER}\b.*?^\.ends\b[^\n]*$", re.M | re.S | re.I)
+    found = block.findall(netlist)
+    if len(found) != 1:
+        raise NetlistError(f"the netlist holds {len(found)} definitions of {SEQUENCER}, not one")
+    return block.sub(lambda _: replacement, netlist)
+
+
+# Supply of each block in the power-down current split
+SUPPLY_GROUPS = {
+    "ref": ("XREF",),
+    "ladder": ("XLAD",),
+    "int1": ("XINT1",),
+    "int2": ("XINT2",),
+    "cmp": ("XCMP",),
+    "dac": ("XDAC",),
+    "sequencer": ("XMH",),
+    "always_on": ("XPDI", "XPDB", "XCKG", "XRUN", "XCKC", "XDOG", "XRDG", "XRST"),
+}
+
+
+def split_supply(netlist, groups=SUPPLY_GROUPS, cell="drytrim"):
+    """The netlist with each group's VDD pins in the top cell fed through a 0 V source of its own, VSH_<group>,
+    from a node vsh_<group>.
+
+    Every instance of the top cell that touches VDD must belong to exactly one group, so that the
+    sources' currents add up to the pin current."""
+    block = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends\b[^\n]*$", netlist, re.M | re.S | re.I)
+    if not block:
+        raise NetlistError(f"the netlist holds no subcircuit {cell}")
+    owner = {name.upper(): group for group, names in groups.items() for name in names}
+    taken = [group for group in groups if re.search(rf"\bvsh_{group}\b", block[0], re.I)]
+    if taken:
+        raise NetlistError(f"{cell} already holds a node vsh_{taken[0]}")
+    seen = set()
+    lines = block[0].split("\n")
+    for index, line in enumerate(lines[1:-1], start=1):
+        words = re.split(r"\s[;$]", line, maxsplit=1)[0].split()
+        if not words or words[0][0] in "*.+;$":
+            continue
+        if "VDD" not in (word.upper() for word in words[1:]):
+            continue
+        group = owner.get(words[0].upper())
+        if group is None:
+            raise NetlistError(f"{words[0]} takes VDD but belongs to no supply group")
+        seen.add(words[0].upper())
+        words[1:] = [f"vsh_{group}" if word.upper() == "VDD" else word for word in words[1:]]
+        lines[index] = " ".join(words)
+    missing = sorted(set(owner) - seen)
+    if missing:
+        raise NetlistError(f"{', '.join(missing)} take no VDD in {cell}")
+    sources = [f"VSH_{group} VDD vsh_{group} 0" for group in groups]
+    lines[-1:-1] = ["* supply of each block through its own 0 V source", *sources]
+    return netlist[:block.start()] + "\n".join(lines) + netlist[block.end():]

@@ -1,5 +1,7 @@
 """Tests of the bit-stream measurements"""
 
+import math
+
 import numpy as np
 import pytest
 
@@ -119,3 +121,47 @@ def test_settle_time_fails_when_never_settled():
         measure.settle_time(times, [np.array([0, 0, 0, 0, 2.0])], [1], 0)
     with pytest.raises(measure.MeasureError):
         measure.settle_time(times, [np.zeros(4)], [1], 0)
+
+
+def test_decision_delays_follow_each_edge_and_direction():
+    # output rises 0.3 ns after the edge at 10 ns and falls 0.7 ns after the edge at 30 ns
+    times = np.arange(0, 50.001, 0.01) * 1e-9
+    volts = np.where((times > 10.3e-9) & (times < 30.7e-9), 1.2, 0.0)
+    delays = measure.decision_delays(times, volts, [10e-9, 30e-9], [1, -1], 0.6, 5e-9)
+    assert delays == pytest.approx([0.3e-9, 0.7e-9], abs=0.02e-9)
+
+
+def test_decision_delays_reject_a_wrong_or_missing_decision():
+    times = np.arange(0, 50.001, 0.01) * 1e-9
+    volts = np.where((times > 10.3e-9) & (times < 30.7e-9), 1.2, 0.0)
+    # a swapped direction
+    with pytest.raises(measure.MeasureError):
+        measure.decision_delays(times, volts, [10e-9, 30e-9], [-1, 1], 0.6, 5e-9)
+    # a decision later than the window
+    with pytest.raises(measure.MeasureError):
+        measure.decision_delays(times, volts, [10e-9], [1], 0.6, 0.2e-9)
+    # a window past the record, and garbled input
+    with pytest.raises(measure.MeasureError):
+        measure.decision_delays(times, volts, [48e-9], [1], 0.6, 5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.decision_delays(times, volts, [10e-9], [0.5], 0.6, 5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.decision_delays(times, volts[:-1], [10e-9], [1], 0.6, 5e-9)
+
+
+def test_edge_error_of_a_known_spread():
+    # 0.5 ns of 78.125 ns is 1/156.25 of full scale; over sqrt(128) in band against a -6 dBFS sine of
+    # rms 0.5/sqrt(2) the ratio is exactly 625
+    assert measure.edge_error_db(0.5e-9, 1 / 12.8e6, 128) == pytest.approx(20 * math.log10(625), abs=1e-9)
+    # a spread five times smaller gains 14 dB, and a full-scale sine 6 dB more
+    assert measure.edge_error_db(0.1e-9, 1 / 12.8e6, 128) == pytest.approx(55.918 + 13.979, abs=0.01)
+    assert measure.edge_error_db(0.1e-9, 1 / 12.8e6, 128, 1.0) == pytest.approx(55.918 + 13.979 + 6.021, abs=0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_error_db(-0.1e-9, 1 / 12.8e6, 128)
+
+
+def test_sndr_cost_of_an_error_floor():
+    # an error floor 5.87 dB under 62 dB costs 1 dB, an equal one 3 dB
+    assert measure.sndr_cost_db(62, 67.87) == pytest.approx(1.0, abs=0.01)
+    assert measure.sndr_cost_db(62, 62) == pytest.approx(3.01, abs=0.01)
+    assert measure.sndr_cost_db(62, 80) < measure.sndr_cost_db(62, 70)

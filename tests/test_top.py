@@ -27,3 +27,91 @@ def test_deck_sets_the_trim_bits_lsb_first():
     assert "VT1 trim1_src 0 0" in text
     assert "VT2 trim2_src 0 {vdd}" in text
     assert "VT3 trim3_src 0 0" in text
+
+
+GATES = """module drytrim_seq(clk, pd, bias_good, supply_good, q, int_reset, ready, dout);
+  input clk;
+  input pd;
+  input bias_good;
+  input supply_good;
+  input q;
+  output int_reset;
+  output ready;
+  output dout;
+endmodule
+"""
+
+NETLIST = """.subckt sg13g2_inv_1 Y A VDD VSS
+XP Y A VDD VDD sg13_lv_pmos w=1u l=0.13u
+.ends
+.subckt drytrim_seq clk pd bias_good supply_good q int_reset ready dout VDD VSS
+X_1_ dout clk q n_1 VDD VSS sg13g2_dfrbpq_1
+.ends
+.subckt drytrim VDD VSS PD
+XPDI pd_n PD VDD VSS sg13g2_inv_1 ; always on
+XMH vdd_seq pd_a VDD VDD sg13_lv_pmos w=8u l=0.5u
+XCH VSS vdd_seq VSS VSS sg13_lv_nmos w=10u l=10u
+XREF VDD VSS pd_a ref
+.ends drytrim
+"""
+
+
+def test_transient_prints_finely_and_steps_coarsely():
+    assert top.transient(2e-6) == "tran 5e-10 2e-06 0 2e-09 uic"
+
+
+def test_sequencer_pins_keep_the_port_order():
+    inputs, outputs = top.sequencer_pins(GATES)
+    assert inputs == ["clk", "pd", "bias_good", "supply_good", "q"]
+    assert outputs == ["int_reset", "ready", "dout"]
+
+
+def test_cosim_maps_the_pins_in_order():
+    text = top.cosim_sequencer("/build/seq/drytrim_seq.vvp", GATES)
+    assert text.startswith(".subckt drytrim_seq clk pd bias_good supply_good q int_reset ready dout VDD VSS")
+    assert "ASEQIN [clk pd bias_good supply_good q] [d_clk d_pd d_bias_good d_supply_good d_q] seq_in" in text
+    assert "ASEQOUT [d_int_reset d_ready d_dout] [int_reset ready dout] seq_out" in text
+    assert 'simulation="ivlng" sim_args=["/build/seq/drytrim_seq.vvp"]' in text
+
+
+def test_cosim_rejects_a_changed_port_order():
+    swapped = GATES.replace("(clk, pd,", "(pd, clk,")
+    with pytest.raises(top.NetlistError):
+        top.cosim_sequencer("x.vvp", swapped)
+    with pytest.raises(top.NetlistError):
+        top.cosim_sequencer("x.vvp", GATES.replace("  output dout;\n", ""))
+    with pytest.raises(top.NetlistError):
+        top.cosim_sequencer("x.vvp", "module other(a); input a; endmodule")
+
+
+def test_swap_replaces_only_the_sequencer():
+    swapped = top.swap_sequencer(NETLIST, ".subckt drytrim_seq NEW\n.ends")
+    assert "sg13g2_dfrbpq_1" not in swapped
+    assert ".subckt drytrim_seq NEW\n.ends\n.subckt drytrim VDD VSS PD" in swapped
+    assert swapped.startswith(".subckt sg13g2_inv_1")
+    with pytest.raises(top.NetlistError):
+        top.swap_sequencer(NETLIST.replace("drytrim_seq", "other"), "x")
+    with pytest.raises(top.NetlistError):
+        top.swap_sequencer(NETLIST + NETLIST, "x")
+
+
+def test_split_supply_feeds_each_group_through_its_source():
+    groups = {"ref": ("XREF",), "sequencer": ("XMH",), "always_on": ("XPDI",)}
+    text = top.split_supply(NETLIST, groups)
+    assert "XPDI pd_n PD vsh_always_on VSS sg13g2_inv_1" in text
+    assert "XMH vdd_seq pd_a vsh_sequencer vsh_sequencer sg13_lv_pmos" in text
+    assert "XCH VSS vdd_seq VSS VSS" in text
+    assert "XREF vsh_ref VSS pd_a ref" in text
+    assert "VSH_ref VDD vsh_ref 0\nVSH_sequencer VDD vsh_sequencer 0\nVSH_always_on VDD vsh_always_on 0\n.ends drytrim" in text
+    # the kit cell's own VDD stays
+    assert "XP Y A VDD VDD sg13_lv_pmos" in text
+
+
+def test_split_supply_rejects_an_unassigned_or_missing_instance():
+    with pytest.raises(top.NetlistError):
+        top.split_supply(NETLIST, {"ref": ("XREF",), "sequencer": ("XMH",)})
+    with pytest.raises(top.NetlistError):
+        top.split_supply(NETLIST, {"ref": ("XREF",), "sequencer": ("XMH",), "always_on": ("XPDI", "XDAC")})
+    with pytest.raises(top.NetlistError):
+        top.split_supply(NETLIST.replace("pd_a ref", "vsh_ref ref"),
+                         {"ref": ("XREF",), "sequencer": ("XMH",), "always_on": ("XPDI",)})
