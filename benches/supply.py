@@ -52,6 +52,8 @@ wrdata supply_blocks.dat {shares}
     # average each window over time, since the steps are uneven
     pd_current = measure.time_average(times, current, PD_FALL - 1e-6, PD_FALL)
     active_current = measure.time_average(times, current, ACTIVE_FROM, STOP)
+    if pd_current < -0.1e-9:
+        raise measure.MeasureError(f"the power-down current averages {pd_current * 1e9:.3f} nA, flowing out of the pin")
     if active_current <= 0:
         raise measure.MeasureError(f"the active supply current averages {active_current * 1e3:.4f} mA, not above zero")
 
@@ -64,7 +66,7 @@ wrdata supply_blocks.dat {shares}
         raise measure.MeasureError(f"the blocks' power-down currents add up to {sum(pd_shares.values()) * 1e9:.3f} nA, "
                                    f"not the pin's {pd_current * 1e9:.3f} nA")
 
-    # print magnitudes, since a leakage average can come out a fraction of a nA below zero
+    # print magnitudes, since a leakage average can come out a small fraction of a nA below zero
     print(f"pd_ua = {abs(pd_current) * 1e6:.5f}", flush=True)
     print(f"active_ma = {active_current * 1e3:.5f}", flush=True)
     return 0
