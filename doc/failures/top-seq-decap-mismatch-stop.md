@@ -40,3 +40,8 @@ runs in the table and by the five staircase samples.
 XCH is now a PMOS gate capacitor of the same size, with its gate on VSS and its source, drain and n-well on
 vdd_seq. It gives the same capacitance in inversion, adds the well's junction capacitance, and still draws nothing
 in power-down, because the header is then off and vdd_seq falls to VSS.
+
+With the PMOS capacitor, the staircase at tt and its five mismatch samples all ran through
+(`signoff sim signoff/drytrim.toml stair --corner tt`, schematic, sequencer in Icarus). Sample 4 now reaches the end
+with an ideal error of 3.78 %FS at the -0.5 FS step, over the 2 %FS limit as before (the other samples reach
+1.77 to 2.68 %FS).
