@@ -17,9 +17,9 @@ CM_BOUND = 0.02
 BIAS_BOUND = 0.005
 NEVER = 99.0
 
-# The states count as settled once they stay within the swing of the running loop, taken from the last
-# 2 us of the release case, 25 clocks in which a 0.25 FS input repeats its bit pattern several times. The
-# 10% allowance covers the pattern's small changes from one repeat to the next.
+# The states count as settled once they stay within the swing of the running loop. The swing of a 0.25 FS input
+# changes by up to a third from one microsecond to the next, so the bound is the larger peak of the last 2 us of
+# both cases, each with READY high, plus 10%.
 RUNNING_WINDOW = 2e-6
 SWING_ALLOWANCE = 1.1
 X1_PLANNED_PEAK = 0.075
@@ -43,18 +43,20 @@ wrdata {name}_states.dat {STATES}
     return np.asarray(times), np.asarray(ready), np.asarray(state_times), [np.asarray(state) for state in states]
 
 
-def running_bounds(result, vdd):
-    """Settling bounds for x1 and x2 from their peaks over the last part of a record with the loop running.
+def running_bounds(results, vdd):
+    """Settling bounds for x1 and x2 from their peaks over the last part of each record with the loop running.
 
-    None when READY never rose, which judge() reports as such."""
-    times, ready, state_times, states = result
-    end = state_times[-1]
-    rise = measure.crossing_time(times, ready, vdd / 2, rising=True)
-    if rise is None:
-        return None
-    if rise > end - RUNNING_WINDOW:
-        raise measure.MeasureError("READY rose inside the window that sets the running swing")
-    x1_peak, x2_peak = (measure.peak(state_times, state, end - RUNNING_WINDOW, end) for state in states[:2])
+    None when READY never rose in a case, which judge() reports as such."""
+    peaks = []
+    for times, ready, state_times, states in results:
+        end = state_times[-1]
+        rise = measure.crossing_time(times, ready, vdd / 2, rising=True)
+        if rise is None:
+            return None
+        if rise > end - RUNNING_WINDOW:
+            raise measure.MeasureError("READY rose inside the window that sets the running swing")
+        peaks.append([measure.peak(state_times, state, end - RUNNING_WINDOW, end) for state in states[:2]])
+    x1_peak, x2_peak = (max(column) for column in zip(*peaks))
     print(f"x1_running_peak_mv = {x1_peak * 1e3:.2f}", flush=True)
     print(f"x2_running_peak_mv = {x2_peak * 1e3:.2f}", flush=True)
 
@@ -74,7 +76,7 @@ def judge(label, release, result, vdd, bounds):
         print(f"settle_margin_us = {-NEVER:.1f}", flush=True)
         return
     if bounds is None:
-        raise measure.MeasureError(f"{label}: READY rose, but the release case gave no running swing to settle to")
+        raise measure.MeasureError(f"{label}: READY rose, but a case gave no running swing to settle to")
     x1, x2, common, bias = states
     final_bias = np.mean(bias[state_times > state_times[-1] - 0.2e-6])
     settled = measure.settle_time(state_times, [x1, x2, common, bias - final_bias], [*bounds, CM_BOUND, BIAS_BOUND], release)
@@ -102,7 +104,7 @@ def main():
         results = {case: future.result() for case, future in futures.items()}
 
     # settle to the running loop's own swing
-    bounds = running_bounds(results["release"], vdd)
+    bounds = running_bounds([results["release"], results["ramp"]], vdd)
     judge("PD release", release, results["release"], vdd, bounds)
     judge("supply ramp", ramp_end, results["ramp"], vdd, bounds)
 

@@ -33,7 +33,7 @@ def record(excess_until, excess=0.03, swing=0.075, end=7e-6):
 
 
 def margin(capsys, result):
-    bounds = wake.running_bounds(result, VDD)
+    bounds = wake.running_bounds([result, record(excess_until=0, swing=0.05)], VDD)
     wake.judge("test", RELEASE, result, VDD, bounds)
     found = re.findall(r"^settle_margin_us = (\S+)$", capsys.readouterr().out, re.M)
     assert len(found) == 1
@@ -58,13 +58,13 @@ def test_railed_x1_is_not_taken_as_a_swing():
     result = record(excess_until=0, excess=0.0, swing=0.0)
     result[3][0][:] = 0.4
     with pytest.raises(measure.MeasureError):
-        wake.running_bounds(result, VDD)
+        wake.running_bounds([record(excess_until=3e-6), result], VDD)
 
 
 def test_ready_that_never_rose_is_judged_as_never(capsys):
     times, ready, state_times, states = record(excess_until=3e-6)
     result = (times, np.zeros_like(ready), state_times, states)
-    assert wake.running_bounds(result, VDD) is None
+    assert wake.running_bounds([result, record(excess_until=3e-6)], VDD) is None
     wake.judge("test", RELEASE, result, VDD, None)
     assert "ready_us = 99.0" in capsys.readouterr().out
 
@@ -80,3 +80,9 @@ def test_peak_takes_the_magnitude_inside_the_window():
         measure.peak(times, values[:-1], 1, 8)
     with pytest.raises(measure.MeasureError):
         measure.peak(times, [0, 1, 2, float("nan"), 4, 5, 6, 7, 8, 9], 1, 8)
+
+
+def test_bound_takes_the_larger_swing_of_the_cases(capsys):
+    small, large = record(excess_until=3e-6, swing=0.05), record(excess_until=3e-6)
+    assert wake.running_bounds([small, large], VDD)[0] == pytest.approx(1.1 * 0.075, rel=0.01)
+    assert wake.running_bounds([large, small], VDD)[0] == pytest.approx(1.1 * 0.075, rel=0.01)

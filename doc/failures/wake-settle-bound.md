@@ -1,0 +1,16 @@
+# wake: a settling bound that could not fail, then one that was too tight
+
+The wake bench first counted x1 and x2 as settled within 0.15 V, twice the planned x1 peak, so an x1 still moving
+well outside the running loop's swing when READY rose passed. The bound now comes from the loop's own swing: the
+peak of x1 and x2 over the last 2 us of a record, with READY high, plus 10%.
+
+Taken from the PD-release case alone, that bound failed at slow. The release case gave 47.2 mV of x1 and 26.6 mV
+of x2, while the settled ramp case reached 50.3 mV and 34.0 mV in its own last microseconds, so the ramp case was
+judged unsettled 5.6 us after the ramp (margin -3.09 us). With a 0.25 FS input the loop's swing changes by up to
+a third from one microsecond to the next (x1 peaks of 33 to 54 mV per microsecond in the settled release case), so
+2 us of one record does not hold the whole swing.
+
+The bound is now the larger peak of the last 2 us of both cases, plus 10%. The same slow run's records then give
+settling margins of 1.09 us (PD release) and 1.18 us (supply ramp), against 1.27 and 1.39 us with the 0.15 V
+bound in the first cut's whole run. The figures are from the schematic, `signoff sim signoff/drytrim.toml wake --corner slow --samples 0`, the
+second pair taken again from that run's saved waveforms with the revised bench.

@@ -1,0 +1,66 @@
+# Simulation time of the whole-circuit benches
+
+The whole-circuit benches (stair, wake and supply) simulate every analog block and the sequencer on transistors,
+with every device of the macro in one matrix. Device evaluation takes most of each Newton iteration, and the 456
+transistors of the sequencer take about half of that, so the staircase runs the sequencer in a digital simulator
+while wake and supply keep it on transistors, where its supply current must flow in VDD.
+
+## Settings of every whole-circuit run
+
+Every whole-circuit deck prints every 0.5 ns and lets ngspice step up to 2 ns (`tran 0.5n T 0 2n uic`), with KLU
+as the sparse solver (`.options klu`). A largest step of 4 ns, or a 2 ns print step, stops near 0.6 us as the
+reference's supply_good comparator switches. ngspice lowers trtol to 1 by itself once a deck holds XSPICE devices.
+
+The macro's pin current is taken through a 0 V source (VPIN) between the board's bypass capacitor and the VDD pin,
+so that the capacitor's current is not counted. The supply bench feeds each block's VDD pins through a 0 V source
+of its own in a copy of the netlist and checks that the shares add up to the pin current.
+
+## Sequencer in Icarus during the staircase
+
+`make seq` synthesises rtl/drytrim_seq.sv with Yosys into build/seq/drytrim_seq.v and compiles that gate netlist
+with the kit's standard-cell Verilog models into build/seq/drytrim_seq.vvp. Icarus rejects the models' ifnone
+edge paths, so the Makefile compiles a copy without them. Every path delay in those models is zero and Icarus
+ignores specify blocks by default, so the cells' function is unchanged.
+
+The stair bench replaces the sequencer's transistor subcircuit in its copy of the netlist by d_cosim (simulation
+"ivlng"), with adc_bridge inputs and dac_bridge outputs switching at half the supply and delays of 0.1 ns, and says
+so in its output. The bridges' pin order is checked against the gate netlist's port list. The header and its gate
+capacitor stay on transistors, but nothing draws current from the switched supply then, so the staircase does not
+show the logic's supply current. Set DRYTRIM_SEQUENCER=transistors to run the staircase with the transistor-level
+sequencer.
+
+d_cosim needs ivlng.so, ivlng.vpi and libvvp.so in ngspice's library folder, which .ci/run checks.
+
+## Measured run times
+
+Each time is the wall time of one `signoff sim signoff/drytrim.toml BENCH --corner CORNER --samples 0`, trim
+search included, on one thread of an eight-core machine that the other work loaded to a load average of 2 to 3
+(schematic). Wall times on these machines vary by up to a factor of two with load.
+
+| Bench | Corner | Sequencer | Run time | Trim search in it |
+|---|---|---|---|---|
+| stair | slow | gate netlist in Icarus | 10.3 min | 2.6 min |
+| stair | tt | transistors | 16.7 min | |
+| supply | slow | transistors | 8.8 min | 3.2 min |
+| wake (two cases in parallel) | slow | transistors | 10.6 min | 3.5 min |
+| cmp | slow | | 2.3 min | |
+| stair, tt and five samples in parallel | tt | gate netlist in Icarus | 13.2 min | |
+
+## Staircase against the transistor sequencer
+
+The staircase at tt was run once with each sequencer (schematic, `signoff sim signoff/drytrim.toml stair --corner
+tt`). The transistor run was made with the bench as it stood before the Icarus sequencer was added, which is what
+DRYTRIM_SEQUENCER=transistors runs now, and the Icarus run was the nominal run of the five mismatch samples. The transistor run had the first cut's NMOS gate capacitor
+on the sequencer supply, the Icarus run the PMOS one that replaced it; the capacitor sits on a node that the
+Icarus sequencer does not load.
+
+| Step | Transistor sequencer | Gate netlist in Icarus | Difference (%FS) |
+|---|---|---|---|
+| -0.5 FS | -0.47805 | -0.47805 | 0 |
+| 0 | 0.00000 | 0.00000 | 0 |
+| +0.5 FS | 0.47927 | 0.47927 | 0 |
+
+READY came 2.8606 us after PD fell with transistors and 2.8601 us in Icarus, and the state peaks over the
+staircase differ (x1 63.97 and 71.04 mV, x2 44.54 and 54.22 mV), so the runs are not identical clock by clock. At slow the Icarus run gave the
+step means -0.42683, 0.00000 and 0.42561, an ideal error of up to 3.72 %FS and a line error of up to 0.020 %FS,
+the figures of the first cut's whole transistor run.
