@@ -14,14 +14,15 @@ from drytrim import sim, trim  # noqa: E402
 
 GATE_NET = "PC"
 PROBE_NET = "PCLOOP"
-LOADS = ("XMC1", "XMC2")
+# CM load gates on PC, by cell
+LOADS = {"int1": ("XMG1", "XMG2"), "int2": ("XMC1", "XMC2")}
 
 
 class LoopError(RuntimeError):
     pass
 
 
-def insert_probe(text, cell):
+def insert_probe(text, cell, loads=None):
     """Copy of the netlist with a loop probe between the CMFB diode and the CM load gates of one cell."""
     lines = text.split("\n")
     start = next((k for k, line in enumerate(lines) if re.match(rf"\.subckt\s+{cell}\s", line, re.I)), None)
@@ -30,15 +31,16 @@ def insert_probe(text, cell):
     end = next((k for k in range(start, len(lines)) if re.match(r"\.ends\b", lines[k], re.I)), None)
     if end is None:
         raise LoopError(f"subcircuit {cell} has no .ends")
+    loads = loads or LOADS[cell]
     moved = 0
     for k in range(start, end):
         words = lines[k].split()
-        if words and words[0].upper() in LOADS and len(words) > 2 and words[2].upper() == GATE_NET:
+        if words and words[0].upper() in loads and len(words) > 2 and words[2].upper() == GATE_NET:
             words[2] = PROBE_NET
             lines[k] = " ".join(words)
             moved += 1
-    if moved != len(LOADS):
-        raise LoopError(f"found {moved} of the {len(LOADS)} CM load gates on {GATE_NET} in {cell}")
+    if moved != len(loads):
+        raise LoopError(f"found {moved} of the {len(loads)} CM load gates on {GATE_NET} in {cell}")
     probe = [f"VLOOP {PROBE_NET} {GATE_NET} 0", f"ILOOP 0 {PROBE_NET} 0"]
     return "\n".join(lines[:end] + probe + lines[end:])
 

@@ -13,7 +13,22 @@ from drytrim import sim, trim  # noqa: E402
 SWEEP = 0.15
 PEAK = 0.075
 X2_PEAK = 0.07
+STEP_TOP = (0.75, 0.65)
 EXTREMES = [(-40, 1.08), (-40, 1.32), (105, 1.08), (105, 1.32)]
+OFFSET_GUARD_MV = 20.0
+BAND = (1.0, 50e3)
+
+# Stacked devices whose V_DS - V_DSAT is held at the signal peaks, by cell
+STACKED = {
+    "1": {"nmos": ["xmt1", "xmt2", "xm1", "xm2", "xms1", "xms2", "xmk1", "xmk2", "xmct", "xmr", "xmsp", "xmsn"],
+          "pmos": ["xmf1", "xmf2", "xmg1", "xmg2", "xmc1", "xmc2", "xm5", "xm6", "xm7", "xm8", "xm9p"]},
+    "2": {"nmos": ["xmt1", "xmt2", "xm1", "xm2", "xmk1", "xmk2", "xmct", "xmr", "xms1", "xms2"],
+          "pmos": ["xml1", "xml2", "xmc1", "xmc2", "xm5", "xm6", "xm7", "xm8", "xm9a4"]},
+}
+
+
+class BenchError(RuntimeError):
+    pass
 
 
 def incremental(vod, current):
@@ -21,26 +36,121 @@ def incremental(vod, current):
     return -np.gradient(np.asarray(current), np.asarray(vod))
 
 
-def gm_and_sweep(name, head, vdd, code, stage="1"):
-    """Gm from the short-circuit current and the forced output sweep of one integrator."""
-    source = f"VOD{stage}"
-    control = [".control", trim.set_code(code, vdd),
-               "dc VIP 0.699 0.701 0.001", f"wrdata {name}_gm.txt i({source})",
-               f"dc {source} {-SWEEP} {SWEEP} 0.005", f"wrdata {name}_sweep.txt i({source})", ".endc"]
-    sim.run(name, trim.circuit(vdd) + "\n".join(control), head=head)
-    folder = sim.workdir()
-    vin, (short,) = sim.table(folder / f"{name}_gm.txt", 1)
-    gm = float(np.polyfit(np.asarray(vin) - 0.7, short, 1)[0])
-    vod, (current,) = sim.table(folder / f"{name}_sweep.txt", 1)
-    return gm, np.asarray(vod), incremental(vod, current)
-
-
 def at(vod, values, point):
     return float(np.interp(point, vod, values))
 
 
-def phase_and_dac(head, vdd, code, gm):
-    """Excess phase at the unity-gain frequency from Gm(jw)/Y_out(jw), and I_dac1 from the real DAC."""
+def label(prefix, temp, vdd):
+    return f"{prefix}_{temp}_{vdd}".replace("-", "m").replace(".", "p")
+
+
+def point(name, head, vdd, code, stage="1", margins=True):
+    """Gm, the forced output sweep and, with the peaks forced, the least margin of every stacked device."""
+    source = f"VOD{stage}"
+    devices = STACKED[stage]
+    lines = [".control", trim.set_code(code, vdd),
+             "dc VIP 0.699 0.701 0.001", f"wrdata {name}_gm.txt i({source})",
+             f"dc {source} {-SWEEP} {SWEEP} 0.01", f"wrdata {name}_sweep.txt i({source})",
+             "op", "let vcm_level=v(vcm)", "let supply=-i(VDD)", "print vcm_level supply"]
+    names = []
+    if margins:
+        lines += [f"alter VIP dc={STEP_TOP[0]}", f"alter VIN dc={STEP_TOP[1]}"]
+        for case, sign in (("up", 1), ("down", -1)):
+            lines += [f"alter VOD1 dc={sign * PEAK}", f"alter VOD2 dc={-sign * X2_PEAK}", "op"]
+            for kind, group in devices.items():
+                for device in group:
+                    node = f"@n.xint{stage}.{device}.n{'sg13_lv_' + kind}"
+                    names.append(f"m_{device}_{case}")
+                    lines += [f"let m_{device}_{case}=abs({node}[vds])-abs({node}[vdss])", f"print m_{device}_{case}"]
+    lines.append(".endc")
+    text = sim.run(name, trim.circuit(vdd) + "\n".join(lines), head=head)
+    folder = sim.workdir()
+    vin, (short,) = sim.table(folder / f"{name}_gm.txt", 1)
+    gm = float(np.polyfit(np.asarray(vin) - 0.7, short, 1)[0])
+    vod, (current,) = sim.table(folder / f"{name}_sweep.txt", 1)
+    found = sim.values(text, ["vcm_level", "supply"] + names)
+    worst = None
+    if margins:
+        least = {device: min(found[f"m_{device}_up"], found[f"m_{device}_down"])
+                 for group in devices.values() for device in group}
+        worst = min(least.items(), key=lambda item: item[1])
+    return {"gm": abs(gm), "vod": np.asarray(vod), "gnet": incremental(vod, current), "vcm": found["vcm_level"],
+            "supply": found["supply"], "worst": worst}
+
+
+def excess_phase(freq, gm, admittance):
+    """Signed phase lag of Gm/(Y_out - G_dc) beyond 90 degrees at its unity-gain frequency, and that frequency.
+
+    G_dc is the real part of Y_out at the lowest frequency, so the leak itself adds no phase; a lead is negative."""
+    freq = np.asarray(freq, dtype=float)
+    gm = np.asarray(gm, dtype=complex)
+    admittance = np.asarray(admittance, dtype=complex)
+    if not (freq.shape == gm.shape == admittance.shape) or freq.size < 3 or np.any(np.diff(freq) <= 0):
+        raise BenchError("the AC runs need rising frequencies and matching points")
+    if not (np.all(np.isfinite(gm)) and np.all(np.isfinite(admittance))):
+        raise BenchError("an AC run holds a value that is not a number")
+    transfer = gm / (admittance - admittance[0].real)
+    magnitude = np.abs(transfer)
+    crossing = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if magnitude[0] < 1 or crossing.size == 0:
+        raise BenchError("Gm/(Y_out - G_dc) never crosses unity in the AC sweep")
+    k = crossing[0]
+    fraction = math.log(magnitude[k]) / math.log(magnitude[k] / magnitude[k + 1])
+    phase = np.degrees(np.unwrap(np.angle(transfer)))
+    angle = phase[k] + fraction * (phase[k + 1] - phase[k])
+    lag = -(angle + 90.0)
+    lag = (lag + 180.0) % 360.0 - 180.0
+    return float(lag), float(freq[k] * (freq[k + 1] / freq[k]) ** fraction)
+
+
+def input_offset(current_high, current_low, gm):
+    """Input-referred offset in volts from the forced output current in the two DAC states.
+
+    The DAC's differential current cancels in the mean, so what is left is the OTA's own current; the offset is
+    signed so that the output current is gm (vid + offset)."""
+    values = [current_high, current_low, gm]
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise BenchError("the offset needs finite currents and Gm")
+    if gm == 0:
+        raise BenchError("the offset needs a nonzero Gm")
+    return (current_high + current_low) / 2 / gm
+
+
+def check_offset(offset_mv, guard_mv=OFFSET_GUARD_MV):
+    """Raise when the forced operating point is further than the guard from balance."""
+    if not math.isfinite(offset_mv):
+        raise BenchError("the offset is not a number")
+    if abs(offset_mv) > guard_mv:
+        raise BenchError(f"the input offset is {offset_mv:.2f} mV, beyond {guard_mv} mV, so the forced "
+                         "operating point is off balance")
+    return offset_mv
+
+
+def noise_split(freq, density, band=BAND):
+    """Input-referred noise over the band in volts rms: thermal, flicker and total.
+
+    The density (V/rtHz) is fitted as S = A + B/f in power; thermal is A times the bandwidth, and flicker is the
+    rest of the integrated power."""
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if freq.shape != density.shape or freq.size < 4 or np.any(np.diff(freq) <= 0):
+        raise BenchError("the noise run needs rising frequencies, one density each")
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise BenchError("the noise run holds a density that is not a finite magnitude")
+    if freq[0] > band[0] * 1.001 or freq[-1] < band[1] * 0.999:
+        raise BenchError("the noise run does not span the band")
+    inside = (freq > band[0]) & (freq < band[1])
+    f = np.concatenate([[band[0]], freq[inside], [band[1]]])
+    power = np.exp(np.interp(np.log(f), np.log(freq), np.log(np.maximum(density, 1e-30) ** 2)))
+    basis = np.column_stack([np.ones_like(f), 1 / f]) / power[:, None]
+    (white, pink), *_ = np.linalg.lstsq(basis, np.ones_like(f), rcond=None)
+    total = float(np.trapezoid(power, f))
+    thermal = max(white, 0.0) * (f[-1] - f[0])
+    return math.sqrt(thermal), math.sqrt(max(total - thermal, 0.0)), math.sqrt(total)
+
+
+def phase_and_dac(head, vdd, code):
+    """Gm(jw) and Y_out(jw), and the forced current in both DAC states with the input balanced."""
     control = [".control", trim.set_code(code, vdd),
                "alter VIP ac=0.5", "alter VIN ac=-0.5",
                "ac dec 40 1k 100meg", "wrdata int1_gmac.txt real(i(VOD1)) imag(i(VOD1))",
@@ -53,55 +163,38 @@ def phase_and_dac(head, vdd, code, gm):
     folder = sim.workdir()
     freq, (gre, gim) = sim.table(folder / "int1_gmac.txt", 2)
     _, (yre, yim) = sim.table(folder / "int1_yac.txt", 2)
-    excess = excess_phase(freq, np.asarray(gre) + 1j * np.asarray(gim), -(np.asarray(yre) + 1j * np.asarray(yim)))
+    gm = np.asarray(gre) + 1j * np.asarray(gim)
+    admittance = -(np.asarray(yre) + 1j * np.asarray(yim))
     found = sim.values(text, ["dac_high", "dac_low"])
-    idac = (found["dac_low"] - found["dac_high"]) / 2
-    return excess, idac
+    return freq, gm, admittance, found["dac_high"], found["dac_low"]
 
 
-def excess_phase(freq, gm, admittance):
-    """Phase lag beyond 90 degrees of Gm/Y at the frequency where its magnitude is one."""
-    transfer = np.asarray(gm) / np.asarray(admittance)
-    magnitude = np.abs(transfer)
-    crossing = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
-    if crossing.size == 0:
-        raise sim.SimulationError("Gm/Y_out never crosses unity in the AC sweep")
-    k = crossing[0]
-    fraction = math.log(magnitude[k]) / math.log(magnitude[k] / magnitude[k + 1])
-    phase = np.unwrap(np.angle(transfer))
-    angle = math.degrees(phase[k] + fraction * (phase[k + 1] - phase[k]))
-    return -(angle + 90.0), float(freq[k] * (freq[k + 1] / freq[k]) ** fraction)
+def noise(head, vdd, code):
+    """Input-referred noise density of int1's short-circuit output current, referred to the differential input."""
+    # A current-controlled source turns the shorted output current into a node voltage for .noise.
+    control = ["HNOISE nsense 0 VOD1 1", "RNOISE nsense 0 1g", ".control", trim.set_code(code, vdd),
+               "alter VIN ac=0", "alter VIP ac=1", f"noise v(nsense) VIP dec 20 {BAND[0]} {2 * BAND[1]}",
+               "setplot noise1", "wrdata int1_noise.txt inoise_spectrum", ".endc"]
+    sim.run("int1_noise", trim.circuit(vdd) + "\n".join(control), head=head)
+    freq, (density,) = sim.table(sim.workdir() / "int1_noise.txt", 1)
+    return noise_split(freq, density)
 
 
-def margins(head, vdd, code, stage="1"):
-    """Headroom of the critical devices at the signal peaks, forced both ways."""
-    devices = {"load": ["xml1", "xml2", "xmc1", "xmc2"], "pair": ["xm1", "xm2", "xmk1", "xmk2"], "tail": ["xmt1", "xmt2"]}
-    lines = [".control", trim.set_code(code, vdd)]
-    if stage == "1":
-        lines += ["alter VIP dc=0.75", "alter VIN dc=0.65"]
-        cases = [("up", f"alter VOD1 dc={PEAK}"), ("down", f"alter VOD1 dc={-PEAK}")]
-    else:
-        cases = [("up", f"alter VOD1 dc={PEAK}\nalter VOD2 dc={-X2_PEAK}"),
-                 ("down", f"alter VOD1 dc={-PEAK}\nalter VOD2 dc={X2_PEAK}")]
-    for label, force in cases:
-        lines += [force, "op"]
-        for names in devices.values():
-            for name in names:
-                model = "sg13_lv_pmos" if name in ("xml1", "xml2", "xmc1", "xmc2") else "sg13_lv_nmos"
-                device = f"@n.xint{stage}.{name}.n{model}"
-                lines += [f"let m_{name}_{label}=abs({device}[vds])-{device}[vdss]", f"print m_{name}_{label}"]
-        lines += [f"let head_{label}=v(vdd)-v(xint{stage}.h)", f"print head_{label}"]
-    lines += ["alter VIP dc=0.7", "alter VIN dc=0.7", "alter VOD1 dc=0", "alter VOD2 dc=0", "op",
-              "let vcm_level=v(vcm)", f"let vout_offset=v(x{stage}p)-v(x{stage}n)", "let supply=-i(VDD)",
-              "print vcm_level vout_offset supply", ".endc"]
-    text = sim.run(f"int{stage}_margins", trim.circuit(vdd) + "\n".join(lines), head=head)
-    names = [f"m_{name}_{label}" for names in devices.values() for name in names for label in ("up", "down")]
-    found = sim.values(text, names + ["head_up", "head_down", "vcm_level", "vout_offset", "supply"])
-    result = {group: min(found[f"m_{name}_{label}"] for name in names for label in ("up", "down"))
-              for group, names in devices.items()}
-    result["head"] = min(found["head_up"], found["head_down"])
-    result.update(vcm=found["vcm_level"], offset=found["vout_offset"], supply=found["supply"])
-    return result
+def crossing(temp, vdd, code):
+    """Leak, gain and margins with the 27 C code held at one temperature and supply of the corner's process."""
+    head = sim.header(temp, vdd)
+    result = point(label("int1_cross", temp, vdd), head, vdd, code)
+    gp = trim.heads_off_gp(label("int1_off", temp, vdd), head, vdd)
+    balance = at(result["vod"], result["gnet"], 0.0)
+    r = 1 - balance / gp
+    a_int = 20 * math.log10(result["gm"] / gp)
+    # A negative G_net is caught by gnet_cross_ns; the gain still prints its magnitude.
+    gain = 20 * math.log10(result["gm"] / abs(balance))
+    device, margin = result["worst"]
+    print(f"held code at {temp} C, {vdd} V: r {r:.3f}, A_int {a_int:.1f} dB, A {gain:.1f} dB, "
+          f"G_net {balance * 1e9:.2f} nS (least {result['gnet'].min() * 1e9:.2f} nS), G_p {gp * 1e9:.2f} nS, "
+          f"V(VCM) {result['vcm']:.3f} V, least margin {margin * 1e3:.1f} mV ({device})", flush=True)
+    return {"r": r, "a_int": a_int, "gain": gain, "least": float(result["gnet"].min()), "margin": margin}
 
 
 def main():
@@ -110,67 +203,76 @@ def main():
 
     # trim at 27 C and 1.2 V
     code, details = trim.choose_code()
-    r27 = details["r"]
+    step = trim.steps(details["ratios"])
+    print("r by code: " + " ".join(f"{r:.3f}" for r in details["ratios"]), flush=True)
 
-    # corner leak fit, gain and net conductance
+    # corner operating point, leak and headroom
     head = sim.header()
-    gp, g0, q = trim.fit(trim.leak_search("int1_leaks", head, vdd))
-    r_corner = g0 * q ** code / gp
-    gm, vod, gnet = gm_and_sweep("int1_sweep", head, vdd, code)
+    result = point("int1_point", head, vdd, code)
+    gp = trim.heads_off_gp("int1_heads_off", head, vdd)
+    gm, vod, gnet = result["gm"], result["vod"], result["gnet"]
     balance = at(vod, gnet, 0.0)
+    r_corner = 1 - balance / gp
     gain = 20 * math.log10(gm / abs(balance))
-    strength = [(gp - at(vod, gnet, point)) / (gp - balance) for point in (PEAK, -PEAK)]
+    strength = [(gp - at(vod, gnet, level)) / (gp - balance) for level in (PEAK, -PEAK)]
 
-    # excess phase and full scale
-    (lag, unity_hz), idac = phase_and_dac(head, vdd, code, gm)
-    print(f"Gm {gm * 1e6:.2f} uS, G_p {gp * 1e9:.1f} nS, A_int {20 * math.log10(gm / gp):.1f} dB, "
-          f"r {r_corner:.3f}, unity-gain frequency {unity_hz / 1e6:.3f} MHz", flush=True)
+    # excess phase, full scale and offset
+    freq, gm_ac, admittance, dac_high, dac_low = phase_and_dac(head, vdd, code)
+    lag, unity_hz = excess_phase(freq, gm_ac, admittance)
+    idac = abs(dac_low - dac_high) / 2
+    offset_mv = check_offset(input_offset(dac_high, dac_low, gm) * 1e3)
+    print(f"Gm {gm * 1e6:.2f} uS, G_p {gp * 1e9:.2f} nS, A_int {20 * math.log10(gm / gp):.1f} dB, r {r_corner:.3f}, "
+          f"unity-gain frequency {unity_hz / 1e6:.3f} MHz, I_dac1 {idac * 1e6:.3f} uA", flush=True)
 
-    # headroom and operating point
-    headroom = margins(head, vdd, code)
+    # input-referred noise
+    thermal, flicker, total = noise(head, vdd, code)
+    print(f"noise in {BAND[0]:g} Hz to {BAND[1] / 1e3:g} kHz: thermal {thermal * 1e6:.2f} uV, "
+          f"flicker {flicker * 1e6:.2f} uV, total {total * 1e6:.2f} uV", flush=True)
 
     # held code over the temperature and supply extremes
-    cross_gnet, cross_gain = [], []
-    for hot_cold, supply in EXTREMES:
-        moved = sim.header(hot_cold, supply)
-        gm_x, vod_x, gnet_x = gm_and_sweep(f"int1_cross_{hot_cold}_{supply}".replace("-", "m").replace(".", "p"),
-                                           moved, supply, code)
-        balance_x = at(vod_x, gnet_x, 0.0)
-        cross_gnet.append(float(gnet_x.min()))
-        # A negative G_net is caught by gnet_cross_ns; the gain still prints its magnitude.
-        cross_gain.append(20 * math.log10(gm_x / abs(balance_x)))
-        print(f"held code at {hot_cold} C, {supply} V: G_net {balance_x * 1e9:.1f} nS, "
-              f"least {gnet_x.min() * 1e9:.1f} nS", flush=True)
+    cross = [crossing(hot_cold, supply, code) for hot_cold, supply in EXTREMES]
 
     figures = {
         "code": code,
+        "code_step_pct": 100 * step,
+        "trim_r": details["r"],
+        "trim_gp_ns": details["gp"] * 1e9,
+        "trim_free_gp_ns": details["free_gp"] * 1e9,
+        "fit_residual_ns": details["residual"] * 1e9,
         "dc_gain_db": gain,
         "gnet_ns": float(gnet.min()) * 1e9,
+        "gp_ns": gp * 1e9,
+        "a_int_db": 20 * math.log10(gm / gp),
+        "r_corner": r_corner,
+        "r_ratio": r_corner / details["r"],
         "excess_phase_deg": abs(lag),
-        "r_ratio": r_corner / r27,
+        "excess_phase_signed_deg": lag,
+        "unity_mhz": unity_hz / 1e6,
         "v_fs_v": idac / gm,
         "nrl_strength_at_peak": min(strength),
-        "load_margin_v": headroom["load"],
-        "pair_margin_v": headroom["pair"],
-        "tail_margin_v": headroom["tail"],
-        "head_vsd_v": headroom["head"],
-        "vcm_v": headroom["vcm"],
-        "supply_ua": headroom["supply"] * 1e6,
-        "vout_os_mv": abs(headroom["offset"]) * 1e3,
-        "gnet_cross_ns": min(cross_gnet) * 1e9,
-        "gain_cross_db": min(cross_gain),
+        "margin_mv": result["worst"][1] * 1e3,
+        "vcm_v": result["vcm"],
+        "supply_ua": result["supply"] * 1e6,
+        "vout_os_mv": abs(offset_mv),
+        "offset_signed_mv": offset_mv,
+        "noise_uv": total * 1e6,
+        "noise_thermal_uv": thermal * 1e6,
+        "noise_flicker_uv": flicker * 1e6,
+        "gnet_cross_ns": min(item["least"] for item in cross) * 1e9,
+        "gain_cross_db": min(item["gain"] for item in cross),
+        "a_int_cross_db": min(item["a_int"] for item in cross),
+        "r_cross_min": min(item["r"] for item in cross),
+        "r_cross_max": max(item["r"] for item in cross),
+        "margin_cross_mv": min(item["margin"] for item in cross) * 1e3,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    if figures["vout_os_mv"] > 20:
-        print("the forced operating point is more than 20 mV off balance", file=sys.stderr)
-        return 1
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (sim.SimulationError, trim.TrimError) as error:
+    except (sim.SimulationError, trim.TrimError, BenchError) as error:
         print(f"int1 bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """int2 bench"""
 
+import math
 import sys
 from pathlib import Path
 
@@ -10,6 +11,15 @@ from drytrim import sim, trim  # noqa: E402
 import int1 as first  # noqa: E402
 
 
+def measure(name, head, vdd, code):
+    """G_net sweep, heads-off G_p, r2, A2 and margins of int2 at one temperature and supply."""
+    result = first.point(name, head, vdd, code, stage="2")
+    gp = trim.heads_off_gp(f"{name}_off", head, vdd, source="VOD2", cell="int2")
+    balance = first.at(result["vod"], result["gnet"], 0.0)
+    return {"gm": result["gm"], "gp": gp, "balance": balance, "least": float(result["gnet"].min()),
+            "r2": 1 - balance / gp, "gain": 20 * math.log10(result["gm"] / abs(balance)), "worst": result["worst"]}
+
+
 def main():
     corner, vdd, temp = sim.corner()
     print(f"int2 bench at {corner}", flush=True)
@@ -17,38 +27,35 @@ def main():
     # int1's code, from its leak at 27 C and 1.2 V
     code, _ = trim.choose_code()
 
-    # both leaks at the corner
-    head = sim.header()
-    gp1, g01, q1 = trim.fit(trim.leak_search("int1_leaks", head, vdd, "VOD1"))
-    gp2, g02, q2 = trim.fit(trim.leak_search("int2_leaks", head, vdd, "VOD2"))
-    r1, r2 = g01 * q1 ** code / gp1, g02 * q2 ** code / gp2
-    _, vod, gnet = first.gm_and_sweep("int2_sweep", head, vdd, code, stage="2")
-    print(f"G_p {gp2 * 1e9:.1f} nS, r2 {r2:.3f}, r1 {r1:.3f}", flush=True)
-
-    # headroom
-    headroom = first.margins(head, vdd, code, stage="2")
+    # int2 at the corner
+    here = measure("int2_point", sim.header(), vdd, code)
+    print(f"Gm2 {here['gm'] * 1e6:.2f} uS, G_p2 {here['gp'] * 1e9:.2f} nS, r2 {here['r2']:.3f}, "
+          f"A2 {here['gain']:.1f} dB, least margin {here['worst'][1] * 1e3:.1f} mV ({here['worst'][0]})", flush=True)
 
     # held code over the extremes, and the cold high-supply case alone
     cross = []
     cold = None
     for hot_cold, supply in first.EXTREMES:
-        label = f"int2_cross_{hot_cold}_{supply}".replace("-", "m").replace(".", "p")
-        _, vod_x, gnet_x = first.gm_and_sweep(label, sim.header(hot_cold, supply), supply, code, stage="2")
-        cross.append(float(gnet_x.min()))
+        found = measure(first.label("int2_cross", hot_cold, supply), sim.header(hot_cold, supply), supply, code)
+        cross.append(found)
         if (hot_cold, supply) == (-40, 1.32):
-            cold = first.at(vod_x, gnet_x, 0.0)
-        print(f"held code at {hot_cold} C, {supply} V: least G_net {gnet_x.min() * 1e9:.1f} nS", flush=True)
+            cold = found["balance"]
+        print(f"held code at {hot_cold} C, {supply} V: r2 {found['r2']:.3f}, A2 {found['gain']:.1f} dB, "
+              f"G_net {found['balance'] * 1e9:.2f} nS (least {found['least'] * 1e9:.2f} nS), "
+              f"least margin {found['worst'][1] * 1e3:.1f} mV ({found['worst'][0]})", flush=True)
 
     figures = {
         "code": code,
-        "gnet_ns": float(gnet.min()) * 1e9,
-        "r2_r1": r2 / r1,
-        "load_margin_v": headroom["load"],
-        "pair_margin_v": headroom["pair"],
-        "tail_margin_v": headroom["tail"],
-        "head_vsd_v": headroom["head"],
-        "gnet_cross_ns": min(cross) * 1e9,
+        "gnet_ns": here["least"] * 1e9,
+        "gp_ns": here["gp"] * 1e9,
+        "r2": here["r2"],
+        "gain_db": here["gain"],
+        "margin_mv": here["worst"][1] * 1e3,
+        "gnet_cross_ns": min(item["least"] for item in cross) * 1e9,
         "gnet_cold_ns": cold * 1e9,
+        "gain_cross_db": min(item["gain"] for item in cross),
+        "r2_cross_max": max(item["r2"] for item in cross),
+        "margin_cross_mv": min(item["worst"][1] for item in cross) * 1e3,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -58,6 +65,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (sim.SimulationError, trim.TrimError) as error:
+    except (sim.SimulationError, trim.TrimError, first.BenchError) as error:
         print(f"int2 bench failed: {error}", file=sys.stderr)
         sys.exit(1)

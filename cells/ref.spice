@@ -25,10 +25,10 @@ XMST pg st VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMSP st PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ switch
 
 * PTAT outputs
-XM11A p11 pg VDD VDD sg13_lv_pmos w=10u l=2u ng=10 as=3p ad=3p ps=26u pd=26u $ 10 units, 5 uA
-XM11B IB1 pg p11 VDD sg13_lv_pmos w=20u l=1u ng=10 as=6p ad=6p ps=46u pd=46u $ self-cascode top
-XM12A p12 pg VDD VDD sg13_lv_pmos w=5u l=2u ng=5 as=1.5p ad=1.5p ps=13u pd=13u $ 5 units, 2.5 uA
-XM12B IB2 pg p12 VDD sg13_lv_pmos w=10u l=1u ng=5 as=3p ad=3p ps=23u pd=23u $ self-cascode top
+XM11A p11 z VDD VDD sg13_lv_pmos w=10u l=2u ng=10 as=3p ad=3p ps=26u pd=26u $ 10 units of the zero-TC current, 5 uA, so that int1's G_p follows neither supply nor temperature
+XM11B IB1 z p11 VDD sg13_lv_pmos w=20u l=1u ng=10 as=6p ad=6p ps=46u pd=46u $ self-cascode top
+XM12A p12 z VDD VDD sg13_lv_pmos w=5u l=2u ng=5 as=1.5p ad=1.5p ps=13u pd=13u $ 5 units of the zero-TC current, 2.5 uA
+XM12B IB2 z p12 VDD sg13_lv_pmos w=10u l=1u ng=5 as=3p ad=3p ps=23u pd=23u $ self-cascode top
 XM13A m13 ng VSS VSS sg13_lv_nmos w=16u l=1u ng=4 as=4.8p ad=4.8p ps=34.4u pd=34.4u $ 4 of M1A's 5 units, 2 uA
 XM13B ILAD nc m13 VSS sg13_lv_nmos w=8u l=2u ng=4 as=2.4p ad=2.4p ps=18.4u pd=18.4u $ cascode unit 2u/2u
 

@@ -1,6 +1,8 @@
 """NRL trim rule and the integrator test circuit"""
 
 import math
+import os
+import re
 
 import numpy as np
 
@@ -29,6 +31,15 @@ def leak_slope(vod, current):
     return -float(slope)
 
 
+def _check(leaks):
+    leaks = np.asarray(leaks, dtype=float)
+    if leaks.shape != (CODES,) or not np.all(np.isfinite(leaks)):
+        raise TrimError(f"the fit needs {CODES} finite leaks, one a code")
+    if np.ptp(leaks) < 0.01 * np.max(np.abs(leaks)):
+        raise TrimError("the leaks do not move with the code")
+    return leaks
+
+
 def _linear(codes, leaks, q):
     basis = np.column_stack([np.ones_like(codes), -q ** codes])
     solution, *_ = np.linalg.lstsq(basis, leaks, rcond=None)
@@ -36,14 +47,13 @@ def _linear(codes, leaks, q):
     return solution, residual
 
 
-def fit(leaks):
-    """Least-squares fit of G_net(code) = G_p - g0 q^code over the 16 codes; returns G_p, g0 and q."""
-    leaks = np.asarray(leaks, dtype=float)
-    if leaks.shape != (CODES,) or not np.all(np.isfinite(leaks)):
-        raise TrimError(f"the fit needs {CODES} finite leaks, one a code")
+def fit_free(leaks):
+    """Least-squares fit of G_net(code) = G_p - g0 q^code with G_p free; returns G_p, g0, q and the rms residual.
+
+    A real head runs from weak into moderate inversion over the 16 codes, so its step shrinks with the code
+    and this fit then overstates G_p. It is kept to show that error beside the heads-off fit."""
+    leaks = _check(leaks)
     codes = np.arange(CODES, dtype=float)
-    if np.ptp(leaks) < 0.01 * np.max(np.abs(leaks)):
-        raise TrimError("the leaks do not move with the code")
 
     # coarse grid over q, then golden-section refinement
     grid = np.linspace(1.005, 1.5, 200)
@@ -58,22 +68,85 @@ def fit(leaks):
         else:
             low = first
     q = (low + high) / 2
-    (gp, g0), _ = _linear(codes, leaks, q)
+    (gp, g0), residual = _linear(codes, leaks, q)
     if gp <= 0 or g0 <= 0:
         raise TrimError(f"the leaks do not follow G_p - g0 q^code (G_p {gp:.3g}, g0 {g0:.3g})")
-    return float(gp), float(g0), float(q)
+    return float(gp), float(g0), float(q), math.sqrt(residual / CODES)
+
+
+def fit(leaks, gp):
+    """Fit of the head law to the 16 leaks with G_p measured with the heads held off.
+
+    The strength G_p - G_net is fitted as g0 q^code in the log domain. Returns g0, q and the rms residual of
+    the leaks against G_p - g0 q^code, in siemens."""
+    leaks = _check(leaks)
+    if not (math.isfinite(gp) and gp > 0):
+        raise TrimError(f"the heads-off G_p must be positive (got {gp:.3g})")
+    strength = gp - leaks
+    if np.any(strength <= 0):
+        raise TrimError("a leak exceeds the heads-off G_p, so some code gives a negative NRL strength")
+    codes = np.arange(CODES, dtype=float)
+    slope, offset = np.polyfit(codes, np.log(strength), 1)
+    g0, q = math.exp(offset), math.exp(slope)
+    model = gp - g0 * q ** codes
+    return float(g0), float(q), math.sqrt(float(np.mean((model - leaks) ** 2)))
+
+
+def measured_ratios(leaks, gp):
+    """r = 1 - G_net/G_p at each code, from the leaks and the heads-off G_p."""
+    leaks = _check(leaks)
+    if not (math.isfinite(gp) and gp > 0):
+        raise TrimError(f"the heads-off G_p must be positive (got {gp:.3g})")
+    return [1.0 - leak / gp for leak in leaks]
 
 
 def ratios(gp, g0, q):
     return [g0 * q ** code / gp for code in range(CODES)]
 
 
-def choose(gp, g0, q, target=TARGET, ceiling=CEILING):
+def pick(values, target=TARGET, ceiling=CEILING):
     """The code whose r is nearest the target without exceeding the ceiling."""
-    allowed = [(abs(r - target), code) for code, r in enumerate(ratios(gp, g0, q)) if r <= ceiling]
+    allowed = [(abs(r - target), code) for code, r in enumerate(values) if r <= ceiling]
     if not allowed:
         raise TrimError(f"every code gives r above {ceiling}")
     return min(allowed)[1]
+
+
+def choose(gp, g0, q, target=TARGET, ceiling=CEILING):
+    """The code whose modelled r is nearest the target without exceeding the ceiling."""
+    return pick(ratios(gp, g0, q), target, ceiling)
+
+
+def steps(values):
+    """Largest relative step in r between neighbouring codes; a fall in r raises TrimError."""
+    values = np.asarray(values, dtype=float)
+    if values.shape != (CODES,) or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise TrimError(f"the step check needs {CODES} positive ratios")
+    rise = values[1:] / values[:-1] - 1
+    if np.any(rise <= 0):
+        raise TrimError(f"r is not monotonic in the code (falls after code {int(np.argmin(rise))})")
+    return float(rise.max())
+
+
+def heads_off(text, cell="int1"):
+    """Copy of a netlist with the NRL head gates of one cell tied to VDD, for G_p without the NRL."""
+    lines = text.split("\n")
+    start = next((k for k, line in enumerate(lines) if re.match(rf"\.subckt\s+{cell}\s", line, re.I)), None)
+    if start is None:
+        raise TrimError(f"the netlist holds no subcircuit {cell}")
+    end = next((k for k in range(start, len(lines)) if re.match(r"\.ends\b", lines[k], re.I)), None)
+    if end is None:
+        raise TrimError(f"subcircuit {cell} has no .ends")
+    moved = 0
+    for k in range(start, end):
+        words = lines[k].split()
+        if len(words) > 3 and re.fullmatch(r"XM9\w*", words[0], re.I) and words[2].upper() == "VA":
+            words[2] = "VDD"
+            lines[k] = " ".join(words)
+            moved += 1
+    if moved == 0:
+        raise TrimError(f"found no NRL head on VA in {cell}")
+    return "\n".join(lines)
 
 
 # Test circuit shared by the trim search and the integrator benches. Every deck built
@@ -114,7 +187,7 @@ def leak_commands(source, vdd, span=0.005):
     """Control lines that write the forced sweep of one integrator at each of the 16 codes."""
     lines = []
     for code in range(CODES):
-        lines += [set_code(code, vdd), f"dc {source} {-span} {span} {span / 2}",
+        lines += [set_code(code, vdd), f"dc {source} {-span} {span} {span}",
                   f"wrdata leak{code}.txt i({source})"]
     return lines
 
@@ -134,10 +207,33 @@ def leak_search(name, head, vdd, source="VOD1"):
     return leaks_from_files(sim.workdir())
 
 
+def heads_off_gp(name, head, vdd, source="VOD1", cell="int1"):
+    """G_p of one integrator with its NRL head held off, from a copy of the netlist."""
+    copy = sim.workdir() / f"{name}_cells.spice"
+    copy.write_text(heads_off(sim.netlist().read_text(), cell))
+    control = [".control", f"dc {source} -0.005 0.005 0.0025", f"wrdata {name}.txt i({source})", ".endc"]
+    # The copy stands in for the netlist in this one run only.
+    saved = os.environ["SIGNOFF_NETLIST"]
+    os.environ["SIGNOFF_NETLIST"] = str(copy)
+    try:
+        sim.run(name, circuit(vdd) + "\n".join(control), head=head)
+    finally:
+        os.environ["SIGNOFF_NETLIST"] = saved
+    vod, (current,) = sim.table(sim.workdir() / f"{name}.txt", 1)
+    return leak_slope(vod, current)
+
+
 def choose_code():
-    """Trim code for the corner's process, from int1's leak at 27 C and 1.2 V."""
-    leaks = leak_search("trim_search", sim.header(27, 1.2), 1.2)
-    gp, g0, q = fit(leaks)
-    code = choose(gp, g0, q)
-    print(f"trim search: code {code}, G_p {gp * 1e9:.1f} nS, g0 {g0 * 1e9:.1f} nS, q {q:.4f}", flush=True)
-    return code, {"leaks": leaks, "gp": gp, "g0": g0, "q": q, "r": ratios(gp, g0, q)[code]}
+    """Trim code for the corner's process, from int1's leaks and heads-off G_p at 27 C and 1.2 V."""
+    head = sim.header(27, 1.2)
+    leaks = leak_search("trim_search", head, 1.2)
+    gp = heads_off_gp("trim_heads_off", head, 1.2)
+    measured = measured_ratios(leaks, gp)
+    code = pick(measured)
+    g0, q, residual = fit(leaks, gp)
+    free_gp, _, _, free_residual = fit_free(leaks)
+    print(f"trim search: code {code}, r {measured[code]:.3f}, heads-off G_p {gp * 1e9:.2f} nS, "
+          f"g0 {g0 * 1e9:.2f} nS, q {q:.4f}, fit residual {residual * 1e9:.3f} nS rms; "
+          f"free fit G_p {free_gp * 1e9:.2f} nS, residual {free_residual * 1e9:.3f} nS rms", flush=True)
+    return code, {"leaks": leaks, "gp": gp, "g0": g0, "q": q, "r": measured[code], "ratios": measured,
+                  "residual": residual, "free_gp": free_gp, "free_residual": free_residual}

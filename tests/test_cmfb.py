@@ -11,9 +11,9 @@ import cmfb  # noqa: E402
 
 NETLIST = """* cells
 .subckt int1 VDD VSS OUTP OUTN
-XMC0 PC PC VDD VDD sg13_lv_pmos w=5u l=4u
-XMC1 OUTP PC VDD VDD sg13_lv_pmos w=10u l=4u
-XMC2 OUTN PC VDD VDD sg13_lv_pmos w=10u l=4u
+XMPC PC PC VDD VDD sg13_lv_pmos w=5u l=4u
+XMG1 DN PC VDD VDD sg13_lv_pmos w=10u l=4u
+XMG2 DP PC VDD VDD sg13_lv_pmos w=10u l=4u
 .ends int1
 .subckt int2 VDD VSS OUTP OUTN
 XMC1 OUTP PC VDD VDD sg13_lv_pmos w=5u l=4u
@@ -87,8 +87,8 @@ def test_probe_moves_both_load_gates_of_one_cell():
     print("probe insertion")
     probed = cmfb.insert_probe(NETLIST, "int1")
     first = probed.split(".ends int1")[0]
-    assert "XMC1 OUTP PCLOOP VDD VDD" in first and "XMC2 OUTN PCLOOP VDD VDD" in first
-    assert "XMC0 PC PC VDD VDD" in first
+    assert "XMG1 DN PCLOOP VDD VDD" in first and "XMG2 DP PCLOOP VDD VDD" in first
+    assert "XMPC PC PC VDD VDD" in first
     assert "VLOOP PCLOOP PC 0" in first and "ILOOP 0 PCLOOP 0" in first
     assert probed.split(".ends int1")[1] == NETLIST.split(".ends int1")[1]
 
@@ -98,4 +98,4 @@ def test_probe_fails_on_a_missing_cell_or_gate():
     with pytest.raises(cmfb.LoopError):
         cmfb.insert_probe(NETLIST, "int3")
     with pytest.raises(cmfb.LoopError):
-        cmfb.insert_probe(NETLIST.replace("XMC2 OUTN PC", "XMC2 OUTN PX"), "int1")
+        cmfb.insert_probe(NETLIST.replace("XMG2 DP PC", "XMG2 DP PX"), "int1")

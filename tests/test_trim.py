@@ -37,24 +37,109 @@ def test_garbled_sweep_fails(vod, current):
         trim.leak_slope(vod, current)
 
 
-def test_fit_recovers_known_values():
-    print("fit of 16 exact leaks")
-    gp, g0, q = trim.fit(leaks_for(288e-9, 121e-9, 1.075))
+def head_law(gp, g0, q, bend=0.0):
+    """Leaks from a known G_p and a head whose step shrinks by the factor bend per code (moderate inversion)."""
+    codes = np.arange(16)
+    strength = g0 * q ** codes * np.exp(-bend * codes ** 2)
+    return list(gp - strength)
+
+
+def test_free_fit_recovers_known_values():
+    print("free fit of 16 exact leaks")
+    gp, g0, q, residual = trim.fit_free(leaks_for(288e-9, 121e-9, 1.075))
     assert gp == pytest.approx(288e-9, rel=1e-3)
     assert g0 == pytest.approx(121e-9, rel=1e-3)
     assert q == pytest.approx(1.075, rel=1e-4)
+    assert residual < 1e-12
+
+
+def test_heads_off_fit_recovers_head_law():
+    print("fit with the heads-off G_p of 31.7 nS")
+    g0, q, residual = trim.fit(head_law(31.7e-9, 11e-9, 1.07), 31.7e-9)
+    assert g0 == pytest.approx(11e-9, rel=1e-6)
+    assert q == pytest.approx(1.07, rel=1e-6)
+    assert residual < 1e-15
+
+
+def test_free_fit_overstates_bent_head_but_measured_ratio_does_not():
+    print("a head that bends into moderate inversion")
+    leaks = head_law(31.7e-9, 11e-9, 1.09, bend=0.0008)
+    free_gp, _, _, free_residual = trim.fit_free(leaks)
+    # the free fit moves G_p, the heads-off ratio stays exact
+    assert free_gp > 1.05 * 31.7e-9
+    ratios = trim.measured_ratios(leaks, 31.7e-9)
+    expected = 11e-9 * 1.09 ** 4 * np.exp(-0.0008 * 16) / 31.7e-9
+    assert ratios[4] == pytest.approx(expected, rel=1e-9)
+    _, _, residual = trim.fit(leaks, 31.7e-9)
+    assert residual > 1e-12 and free_residual > 1e-12
 
 
 def test_fit_rejects_missing_or_garbled_leaks():
     print("short and garbled leak lists")
     with pytest.raises(trim.TrimError):
-        trim.fit(leaks_for(288e-9, 121e-9, 1.075)[:15])
-    broken = leaks_for(288e-9, 121e-9, 1.075)
+        trim.fit(leaks_for(28e-9, 11e-9, 1.075)[:15], 28e-9)
+    broken = leaks_for(28e-9, 11e-9, 1.075)
     broken[4] = float("nan")
     with pytest.raises(trim.TrimError):
-        trim.fit(broken)
+        trim.fit(broken, 28e-9)
     with pytest.raises(trim.TrimError):
-        trim.fit([100e-9] * 16)
+        trim.fit([10e-9] * 16, 28e-9)
+    with pytest.raises(trim.TrimError):
+        trim.fit(leaks_for(28e-9, 11e-9, 1.075), 0.0)
+    with pytest.raises(trim.TrimError):
+        trim.fit_free([10e-9] * 16)
+
+
+def test_leak_above_heads_off_gp_fails():
+    print("a leak larger than the heads-off G_p")
+    leaks = leaks_for(28e-9, 11e-9, 1.075)
+    with pytest.raises(trim.TrimError):
+        trim.fit(leaks, 10e-9)
+
+
+def test_measured_ratio_and_pick():
+    print("r from the leaks, both orders around the target")
+    gp = 30e-9
+    assert trim.pick(trim.measured_ratios([gp * (1 - r) for r in [0.5, 0.61, 0.64] + [0.7] * 13], gp)) == 1
+    assert trim.pick(trim.measured_ratios([gp * (1 - r) for r in [0.5, 0.60, 0.63] + [0.7] * 13], gp)) == 2
+    with pytest.raises(trim.TrimError):
+        trim.pick([0.7] * 16)
+
+
+def test_step_check():
+    print("code steps")
+    assert trim.steps([0.4 * 1.08 ** k for k in range(16)]) == pytest.approx(0.08, rel=1e-9)
+    values = [0.4 * 1.08 ** k for k in range(16)]
+    values[7], values[8] = values[8], values[7]
+    with pytest.raises(trim.TrimError):
+        trim.steps(values)
+    with pytest.raises(trim.TrimError):
+        trim.steps(values[:15])
+
+
+NETLIST = """.subckt int1 VDD VSS VA OUTP OUTN
+XM9A H9A VA VDD VDD sg13_lv_pmos w=5u l=1u
+XM9B H VA H9A VDD sg13_lv_pmos w=5u l=1u
+XM5 OUTP OUTP H H sg13_lv_pmos w=0.5u l=16u
+.ends int1
+.subckt int2 VDD VSS VA OUTP OUTN
+XM9A1 H VA VDD VDD sg13_lv_pmos w=5u l=1u
+.ends int2
+"""
+
+
+def test_heads_off_moves_only_the_heads_of_one_cell():
+    print("heads-off netlist copy")
+    copy = trim.heads_off(NETLIST, "int1")
+    first, second = copy.split(".ends int1")
+    assert "XM9A H9A VDD VDD VDD" in first and "XM9B H VDD H9A VDD" in first
+    assert "XM5 OUTP OUTP H H" in first
+    assert second == NETLIST.split(".ends int1")[1]
+    assert "XM9A1 H VDD VDD VDD" in trim.heads_off(NETLIST, "int2")
+    with pytest.raises(trim.TrimError):
+        trim.heads_off(NETLIST, "int3")
+    with pytest.raises(trim.TrimError):
+        trim.heads_off(NETLIST.replace(" VA ", " VX "), "int1")
 
 
 def test_choice_nearest_target_below_ceiling():
