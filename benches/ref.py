@@ -117,7 +117,7 @@ def records(path):
 
 def expected(temp):
     ptat = (temp + 273.15) / 300.15
-    return {"ib1": 5e-6 * ptat, "ib2": 2.5e-6 * ptat, "idac": 4e-6, "ilad": 2e-6 * ptat}
+    return {"ib1": 5e-6, "ib2": 2.5e-6, "idac": 4e-6, "ilad": 2e-6 * ptat}
 
 
 def startup(time, outputs, start, temp):

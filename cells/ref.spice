@@ -38,7 +38,7 @@ XMSS st ng VSS VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=17.2u pd=17.2u
 XMST pg st f2 VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ pulls the PMOS gates down
 XMSP st PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ switch
 
-* PTAT outputs
+* integrator and ladder outputs
 XM11A p11 z VDD VDD sg13_lv_pmos w=10u l=2u ng=10 as=3p ad=3p ps=26u pd=26u $ 10 units of the zero-TC current, 5 uA, so that int1's G_p follows neither supply nor temperature
 XM11B IB1 z p11 VDD sg13_lv_pmos w=20u l=1u ng=10 as=6p ad=6p ps=46u pd=46u $ self-cascode top
 XM12A p12 z VDD VDD sg13_lv_pmos w=5u l=2u ng=5 as=1.5p ad=1.5p ps=13u pd=13u $ 5 units of the zero-TC current, 2.5 uA
