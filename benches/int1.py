@@ -203,7 +203,8 @@ def main():
 
     # trim at 27 C and 1.2 V
     code, details = trim.choose_code()
-    step = trim.steps(details["ratios"])
+    # Report a code step that does not rise as a figure, so that the sample's other rows are still judged.
+    step, least_step = trim.step_extremes(details["ratios"])
     print("r by code: " + " ".join(f"{r:.3f}" for r in details["ratios"]), flush=True)
 
     # corner operating point, leak and headroom
@@ -235,6 +236,7 @@ def main():
     figures = {
         "code": code,
         "code_step_pct": 100 * step,
+        "code_least_step_pct": 100 * least_step,
         "trim_r": details["r"],
         "trim_gp_ns": details["gp"] * 1e9,
         "trim_free_gp_ns": details["free_gp"] * 1e9,

@@ -179,3 +179,148 @@ Second review
      - Headroom is budgeted at that crossing too, and wake runs there.
      - own row own_wake_fast_low_supply (wake at the fast corner with VDD at 1.08 V), where READY never rises on the
        schematic; listed in signoff/pending
+
+Review of the first cut and of the folded plan
+----------------------------------------------
+
+The first cut on transistors was reviewed by reading its netlists, benches and logs, with single-corner runs where a
+case needed a figure (DR22 to DR34). The plan revised for those findings was reviewed twice more, by reading and by
+single-device operating points at the 12 crossings of process, supply and temperature (DR35 to DR44). The rows below
+give the state after the integrators were folded. Figures are from the schematic, in the whole
+``signoff run signoff/drytrim.toml`` named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR22
+     - The telescopic stack does not fit 1.08 V at 105 C: int1's gain falls to 22 to 30 dB there with the 27 C code
+       held, and READY never rises at ff, 105 C, 1.08 V.
+     - high
+     - int1 is folded, with its output common mode from the lower of an NRL replica and a fold-plus-cascode clamp.
+       int2 is not folded yet.
+     - int1 bench, margin_cross_mv, gain_cross_db and gnet_cross_ns over the 12 crossings (own rows); int2 bench over
+       the same crossings; wake at ff, 105 C, 1.08 V (own_wake_fast_low_supply)
+   * - DR23
+     - r moves with G_p, which spans 6.8 times over temperature and supply, while the NRL's strength holds.
+     - high
+     - int1 takes a zero-TC bias and keeps its sinks and cascodes in saturation, so G_p holds.
+     - int1 bench prints r, A_int, A and G_net at each crossing; r_cross_min and r_cross_max
+   * - DR24
+     - int2 runs at int1's r, so r2 reaches 0.935 at tt, -40 C, 1.32 V and a mismatch sample turns G_net2 negative.
+     - high
+     - int2 at r2 of about 0.3 with its own head current. Not done: int2 is still the first cut.
+     - int2 bench (gnet_cross_ns, gnet_cold_ns with five mismatch samples); listed in signoff/pending
+   * - DR25
+     - The free fit of G_net = G_p - g0 q^code overstates G_p (284 against 258 nS) and so r.
+     - medium
+     - The rule takes G_p from a run with the NRL heads held off, fits the head law to the leaks, and prints the
+       residual.
+     - tests/test_trim.py on leaks from a known G_p and head law; int1 bench prints trim_gp_ns, trim_free_gp_ns and
+       fit_residual_ns
+   * - DR26
+     - Long lv NMOS mirrors whose drains a switch holds at VDD leak 900 nA of the 1.04 uA power-down current at fast.
+     - high
+     - Minimum-length footers driven by PD's inverse in the reference, DAC, int1 and the ladder feed.
+     - supply bench, pd_ua at fast and each block's pd_<block>_na share
+   * - DR27
+     - The staircase under mismatch reaches 3.11 %FS, V_FS is 0.208 V, and sample 4 stops with "Timestep too small".
+     - high
+     - V_FS of int1 is 0.2006 V at tt. The sequencer's gate decap is a PMOS, with which every sample runs. The
+       offset is not yet brought to 1.4 mV sigma.
+     - stair at tt with five mismatch samples (staircase_ideal_mismatch); listed in signoff/pending while it misses
+   * - DR28
+     - excess_phase_deg was the leak, printed as a lag by abs().
+     - high
+     - The phase of Gm/(Y_out - G_dc) at the unity-gain frequency; the signed value is printed beside the lag.
+     - tests/test_int1.py with a known leak, a known pole and a lead; int1 bench at every corner
+   * - DR29
+     - vout_os_mv was always 0, the ramp start-up printed 0 when the reference started during the ramp, and the wake
+       settle bound was twice the x1 peak.
+     - medium
+     - Offset from the forced current over Gm; ramp timed from VDD crossing 1.08 V; settle bound from the running
+       loop's own swing.
+     - tests/test_int1.py (planted offsets), tests/test_startup.py (late reference), tests/test_wake.py (unsettled x1)
+   * - DR30
+     - The DAC switches straight from the SR latch, so each edge moves with the comparator's regeneration time.
+     - high
+     - Measured: 1.64 ns of spread at slow, an error floor of 45.6 dB. The retimed DAC drive is not built.
+     - cmp bench (own_dac_edge_floor, own_dac_edge_late); listed in signoff/pending
+   * - DR31
+     - The DAC's gain-boosted cascodes and the reference's V_GS/R loop had no stability run.
+     - medium
+     - Each loop is broken by Tian's method at every corner.
+     - loops bench (own_dac_boost1_pm, own_dac_boost2_pm, own_ref_loop_pm)
+   * - DR32
+     - Pending reasons that were not true.
+     - medium
+     - Each pending reason states the measured cause and figure.
+     - signoff/pending, read at each release
+   * - DR33
+     - CI took 53 to 70 minutes against the 30 aimed at.
+     - medium
+     - KLU with a 2 ns largest step, and the sequencer's gate netlist in Icarus during the staircase (10.3 minutes a
+       stair run at slow).
+     - the wall time that .ci/run prints; doc/simulation-time.md
+   * - DR34
+     - The loop check's "ideal" run is not ideal (delay rounding, substep weighting, window).
+     - low
+     - Belongs to the real-number model, which is not built.
+     - listed in signoff/pending (model rows)
+   * - DR35
+     - Bleeding the telescopic pair still misses by 19 to 97 mV at 105 C, 1.08 V.
+     - high
+     - Fold each OTA; close the headroom table at the 12 crossings before sizing.
+     - doc/headroom.md; int1 bench margin_cross_mv
+   * - DR36
+     - A common mode of VDD less a load replica's V_SG misses the window.
+     - high
+     - The reference follows the binding edge.
+     - int1 bench prints vcm_v and the margins at the crossings
+   * - DR37
+     - With r at 0.3 and A_int at 36 dB, A is 39.1 dB.
+     - medium
+     - A_int of at least 37 dB at every crossing.
+     - int1 bench, a_int_cross_db and gain_cross_db (own_int1_gain_cross)
+   * - DR38
+     - supply_good compared VDD - V_CM with the loads' V_SD, which is constant once V_CM follows VDD.
+     - high
+     - supply_good compares VCM with an NMOS-side replica of the room that the sinks and int2's tails need.
+     - ref bench (own_ref_held_supply, own_ref_low_supply_good, own_ref_starved_band); wake with VDD held at 0.8 V
+       and at ff, 105 C, 1.08 V
+   * - DR39
+     - The run-time budget was not revised.
+     - medium
+     - stair at 12 minutes a run at slow, the sequencer in Icarus during the staircase only.
+     - one timed stair run at slow (10.3 minutes); the CI wall time
+   * - DR40
+     - Plain long-L sinks leave A_int near 26 dB.
+     - high
+     - Cascoded sinks in int1 (A_int 51 to 56 dB over the crossings).
+     - int1 bench, a_int_cross_db
+   * - DR41
+     - Input-referred noise of 26 to 29 uV thermal and about 59 uV flicker in 50 kHz.
+     - high
+     - An int1 .noise run prints thermal and flicker apart. The folded int1 gives about 90 to 108 uV, mostly flicker,
+       so the fold sources and tails still need area.
+     - int1 bench (noise_uv, own_int1_noise); listed in signoff/pending
+   * - DR42
+     - A reference on the NRL edge alone sits outside the window at 105 C.
+     - high
+     - The lower of an NRL replica and a fold-plus-cascode clamp.
+     - int1 bench, margins and vcm_v at the crossings
+   * - DR43
+     - The NRL's cross pair leaves saturation at 105 C.
+     - medium
+     - NRL units of 0.5u/16u. At ff, 105 C the cross pair is still about 19 mV short.
+     - int1 bench, margin_cross_mv at fast (own_int1_margin_cross); listed in signoff/pending
+   * - DR44
+     - Offset sigma of the folded OTA about 2.49 mV.
+     - medium
+     - Larger tails, fold sources and sinks, with rppd degeneration of each mirror device.
+     - stair with five mismatch samples (staircase_ideal_mismatch)

@@ -117,15 +117,22 @@ def choose(gp, g0, q, target=TARGET, ceiling=CEILING):
     return pick(ratios(gp, g0, q), target, ceiling)
 
 
-def steps(values):
-    """Largest relative step in r between neighbouring codes; a fall in r raises TrimError."""
+def step_extremes(values):
+    """Largest relative rise of r between neighbouring codes, and its least rise (negative where r falls)."""
     values = np.asarray(values, dtype=float)
     if values.shape != (CODES,) or not np.all(np.isfinite(values)) or np.any(values <= 0):
         raise TrimError(f"the step check needs {CODES} positive ratios")
     rise = values[1:] / values[:-1] - 1
-    if np.any(rise <= 0):
+    return float(rise.max()), float(rise.min())
+
+
+def steps(values):
+    """Largest relative step in r between neighbouring codes; a fall in r raises TrimError."""
+    largest, least = step_extremes(values)
+    if least <= 0:
+        rise = np.asarray(values[1:], dtype=float) / np.asarray(values[:-1], dtype=float) - 1
         raise TrimError(f"r is not monotonic in the code (falls after code {int(np.argmin(rise))})")
-    return float(rise.max())
+    return largest
 
 
 def heads_off(text, cell="int1"):

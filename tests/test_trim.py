@@ -109,6 +109,12 @@ def test_measured_ratio_and_pick():
 def test_step_check():
     print("code steps")
     assert trim.steps([0.4 * 1.08 ** k for k in range(16)]) == pytest.approx(0.08, rel=1e-9)
+    flat = [0.4 * 1.08 ** k for k in range(16)]
+    flat[4] = flat[3]
+    assert trim.step_extremes(flat) == (pytest.approx(1.08 ** 2 - 1, rel=1e-9), pytest.approx(0.0, abs=1e-12))
+    falling = list(flat)
+    falling[4] = flat[3] * 0.95
+    assert trim.step_extremes(falling)[1] == pytest.approx(-0.05, rel=1e-9)
     values = [0.4 * 1.08 ** k for k in range(16)]
     values[7], values[8] = values[8], values[7]
     with pytest.raises(trim.TrimError):
