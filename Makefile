@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQ := build/seq/drytrim_seq.spice
 
-.PHONY: all stair seq test pytest signoff loop clean
+.PHONY: all stair seq test pytest signoff loop clean layout
 
 all: stair
 
@@ -23,6 +23,13 @@ stair: $(SEQ)
 # check the loop coefficients in a discrete-time loop
 loop:
 	$(PYTHON) scripts/loop_check.py
+
+# draw int1 and measure its latch-up and wide-metal rules
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/int1.py \
+		-rd netlist=cells/int1.spice -rd gds=build/gds/int1.gds
+	$(PYTHON) layout/kit_rules.py build/gds/int1.gds
 
 test: pytest signoff
 

@@ -7,55 +7,96 @@ XMPDBP PDB PD VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2
 XMRSBN RSTB RST VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; logic only, 0.5 um for low leakage
 XMRSBP RSTB RST VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; logic only, 0.5 um for low leakage
 
-* bias diode and NMOS mirrors
-XMB IB IB VSS VSS sg13_lv_nmos w=5u l=4u ng=2 as=1.125p ad=1.125p ps=8.4u pd=8.4u ; two N units (2.5u/4u at 2.5 uA), 5 uA from the reference
-XMT1 SP IB VSS VSS sg13_lv_nmos w=25u l=4u ng=10 as=4.125p ad=4.125p ps=30.8u pd=30.8u ; 25 uA, ten N units
-XMT2 SN IB VSS VSS sg13_lv_nmos w=25u l=4u ng=10 as=4.125p ad=4.125p ps=30.8u pd=30.8u ; as MT1
-XMN0 PB IB VSS VSS sg13_lv_nmos w=20u l=4u ng=8 as=3.375p ad=3.375p ps=25.2u pd=25.2u ; 20 uA, eight N units, so that PB and its 46 P-unit gates settle within about 1 us of PD falling
-XMCT CT IB VSS VSS sg13_lv_nmos w=5u l=4u ng=2 as=1.125p ad=1.125p ps=8.4u pd=8.4u ; 5 uA CMFB tail
+* NMOS bias, N unit 10u/4u at 2.5 uA over 32 kohm
+XMB IB IB SB VSS sg13_lv_nmos w=20u l=4u ng=4 as=4.5p ad=4.5p ps=31.8u pd=31.8u ; two N units, 5 uA zero-TC from the reference
+XRB SB VSS VSS rppd w=2u l=123u b=0 ; 16 kohm, 80 mV like every degenerated mirror device
+XMT1 SP IB ST1 VSS sg13_lv_nmos w=80u l=4u ng=16 as=13.5p ad=13.5p ps=95.4u pd=95.4u ; pair tail, eight N units, 20 uA
+XRT1 ST1 VSS VSS rppd w=2u l=31u b=0 ; 4 kohm, cuts the tail's noise and offset about four times
+XMT2 SN IB ST2 VSS sg13_lv_nmos w=80u l=4u ng=16 as=13.5p ad=13.5p ps=95.4u pd=95.4u ; as MT1
+XRT2 ST2 VSS VSS rppd w=2u l=31u b=0 ; as XRT1
+XMS1 KP IB SS1 VSS sg13_lv_nmos w=40u l=4u ng=8 as=7.5p ad=7.5p ps=53u pd=53u ; output sink, four N units at half density for a low V_DSAT, about 6 uA
+XRS1 SS1 VSS VSS rppd w=2u l=123u b=0 ; 16 kohm
+XMS2 KN IB SS2 VSS sg13_lv_nmos w=40u l=4u ng=8 as=7.5p ad=7.5p ps=53u pd=53u ; as MS1
+XRS2 SS2 VSS VSS rppd w=2u l=123u b=0 ; as XRS1
+XMN0 PB IB SN0 VSS sg13_lv_nmos w=20u l=4u ng=4 as=4.5p ad=4.5p ps=31.8u pd=31.8u ; feeds the PMOS bias diode, 5 uA
+XRN0 SN0 FN0 VSS rppd w=2u l=123u b=0 ; 16 kohm
+XMN1 GC NBU FN1 VSS sg13_lv_nmos w=80u l=4u ng=16 as=13.5p ad=13.5p ps=95.4u pd=95.4u ; clamp string sink, eight N units, 2.5 uA, not degenerated so that it fits under GC when cold
+XMN2 VCM IB SN2 VSS sg13_lv_nmos w=2.5u l=4u ng=1 as=0.75p ad=0.75p ps=5.6u pd=5.6u ; NRL replica string, a quarter N unit, 0.625 uA
+XRN2 SN2 FN2 VSS rppd w=2u l=985u b=0 ; 128 kohm
+XMCT CT IB SCT VSS sg13_lv_nmos w=40u l=4u ng=8 as=7.5p ad=7.5p ps=53u pd=53u ; CMFB tail, four N units, 10 uA
+XRCT SCT FCT VSS rppd w=2u l=62u b=0 ; 8 kohm
 
-* input pair and cascodes
-XM1 DN INP SP VSS sg13_lv_nmos w=5u l=1u ng=2 as=1.125p ad=1.125p ps=8.4u pd=8.4u ; two pair units at 10 uA each
-XM2 DP INN SN VSS sg13_lv_nmos w=5u l=1u ng=2 as=1.125p ad=1.125p ps=8.4u pd=8.4u ; as M1
-XMK1 OUTN CG DN VSS sg13_lv_nmos w=20u l=1u ng=8 as=3.375p ad=3.375p ps=25.2u pd=25.2u ; cascode, eight pair units, low V_DSAT for the fast corner
-XMK2 OUTP CG DP VSS sg13_lv_nmos w=20u l=1u ng=8 as=3.375p ad=3.375p ps=25.2u pd=25.2u ; as MK1
-XRD1 SP TAP VSS rppd w=2u l=160u b=0 ; half of the degeneration, Gm1 = 20 uS with 2/gm
-XRD2 TAP SN VSS rppd w=2u l=160u b=0 ; as XRD1
+* PMOS bias, F unit 10u/4u at 1.25 uA over 64 kohm
+XMP0 PB PB SP0 VDD sg13_lv_pmos w=40u l=4u ng=8 as=7.5p ad=7.5p ps=53u pd=53u ; bias diode, four F units at 5 uA
+XRP0 VDD SP0 VSS rppd w=2u l=123u b=0 ; 16 kohm
+XMP1 NCG PB SP1 VDD sg13_lv_pmos w=20u l=4u ng=4 as=4.5p ad=4.5p ps=31.8u pd=31.8u ; NMOS cascode bias string, two F units, 2.5 uA
+XRP1 VDD SP1 VSS rppd w=2u l=246u b=0 ; 32 kohm
+XMP2 NBU PB SP2 VDD sg13_lv_pmos w=20u l=4u ng=4 as=4.5p ad=4.5p ps=31.8u pd=31.8u ; plain NMOS bias, two F units, 2.5 uA
+XRP2 VDD SP2 VSS rppd w=2u l=246u b=0 ; 32 kohm
+XMBU NBU NBU VSS VSS sg13_lv_nmos w=80u l=4u ng=16 as=13.5p ad=13.5p ps=95.4u pd=95.4u ; plain bias diode, eight N units at an eighth of the density for a low V_DSAT under GC
 
-* common-mode reference and cascode bias
-XMPC VCM PB VDD VDD sg13_lv_pmos w=30u l=14u ng=8 as=5.062p ad=5.062p ps=36.45u pd=36.45u ; 5 uA, four P units
-XRCM VCM TAP VSS rppd w=2u l=570u b=0 ; 0.43 V at 5 uA, less where the clamp conducts
-XMCL VCM VCM TAP VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; soft clamp across XRCM, conducts only where the threshold is low (ff, hot) and keeps V_CM off the loads
-XMPY CG PB VDD VDD sg13_lv_pmos w=30u l=14u ng=8 as=5.062p ad=5.062p ps=36.45u pd=36.45u ; 5 uA, four P units
-XMKD CG CG KY VSS sg13_lv_nmos w=2.5u l=1u ng=1 as=0.75p ad=0.75p ps=5.6u pd=5.6u ; cascode replica, one pair unit at 5 uA
-XRY KY TAP VSS rppd w=2u l=154u b=0 ; 0.12 V at 5 uA, the pair drain sits this far above the tap
+* input pair and degeneration
+XM1 DN INP SP VSS sg13_lv_nmos w=40u l=2u ng=8 as=7.5p ad=7.5p ps=53u pd=53u ; wide and 2 um long for a low V_GS, so the tails keep their room with the gate at 0.65 V
+XM2 DP INN SN VSS sg13_lv_nmos w=40u l=2u ng=8 as=7.5p ad=7.5p ps=53u pd=53u ; as M1
+XRD1 SP TAP VSS rppd w=2u l=174u b=0 ; half of the degeneration, Gm1 = 20 uS with 2/gm
+XRD2 TAP SN VSS rppd w=2u l=174u b=0 ; as XRD1
 
-* PMOS loads
-XMP0 PB PB VDD VDD sg13_lv_pmos w=120u l=14u ng=32 as=18.56p ad=18.56p ps=133.6u pd=133.6u ; bias diode, sixteen P units (7.5u/14u) at 1.25 uA each
-XML1 OUTP PB VDD VDD sg13_lv_pmos w=82.5u l=14u ng=22 as=12.94p ad=12.94p ps=93.15u pd=93.15u ; eleven P units, long channel for a low g_ds
-XML2 OUTN PB VDD VDD sg13_lv_pmos w=82.5u l=14u ng=22 as=12.94p ad=12.94p ps=93.15u pd=93.15u ; as ML1
+* fold sources
+XMF1 DN PB SF1 VDD sg13_lv_pmos w=160u l=4u ng=32 as=25.5p ad=25.5p ps=180.2u pd=180.2u ; sixteen F units, 20 uA, about the pair current
+XRF1 VDD SF1 VSS rppd w=2u l=31u b=0 ; 4 kohm, cuts the fold source's noise and offset
+XMF2 DP PB SF2 VDD sg13_lv_pmos w=160u l=4u ng=32 as=25.5p ad=25.5p ps=180.2u pd=180.2u ; as MF1
+XRF2 VDD SF2 VSS rppd w=2u l=31u b=0 ; as XRF1
+XMG1 DN PC SG1 VDD sg13_lv_pmos w=40u l=2u ng=8 as=7.5p ad=7.5p ps=53u pd=53u ; CMFB share of the fold current, eight G units (5u/2u), about 7 uA with room for the PMOS to NMOS spread over process and temperature
+XRG1 VDD SG1 VSS rppd w=2u l=62u b=0 ; 8 kohm
+XMG2 DP PC SG2 VDD sg13_lv_pmos w=40u l=2u ng=8 as=7.5p ad=7.5p ps=53u pd=53u ; as MG1
+XRG2 VDD SG2 VSS rppd w=2u l=62u b=0 ; as XRG1
+
+* PMOS cascodes and their bias, C unit 5u/1u at 0.625 uA
+XMC1 OUTN PCG DN VDD sg13_lv_pmos w=40u l=1u ng=8 as=7.5p ad=7.5p ps=53u pd=53u ; eight C units, 5 uA
+XMC2 OUTP PCG DP VDD sg13_lv_pmos w=40u l=1u ng=8 as=7.5p ad=7.5p ps=53u pd=53u ; as MC1
+XRFC VDD FC VSS rppd w=2u l=954u b=0 ; 124 kohm, sets the fold node 0.31 V below VDD
+XMCR PCG PCG FC VDD sg13_lv_pmos w=20u l=1u ng=4 as=4.5p ad=4.5p ps=31.8u pd=31.8u ; cascode replica, four C units at 2.5 uA
+XRGC PCG GC VSS rppd w=2u l=338u b=0 ; 44 kohm, fold-edge reference less the margins
+
+* NMOS cascodes and their bias, K unit 5u/1u at 0.625 uA
+XMK1 OUTP NCG KP VSS sg13_lv_nmos w=40u l=1u ng=8 as=7.5p ad=7.5p ps=53u pd=53u ; eight K units, 5 uA
+XMK2 OUTN NCG KN VSS sg13_lv_nmos w=40u l=1u ng=8 as=7.5p ad=7.5p ps=53u pd=53u ; as MK1
+XMKR NCG NCG KR VSS sg13_lv_nmos w=1.25u l=1u ng=1 as=0.375p ad=0.375p ps=3.1u pd=3.1u ; cascode replica, a quarter K unit at 2.5 uA; its excess V_GS over the cascode grows with temperature as the sink's V_DSAT does
+XRKR KR VSS VSS rppd w=2u l=438u b=0 ; 57 kohm
+
+* output common-mode reference, the lower of the NRL and fold edges
+XRA VDD HA VSS rppd w=2u l=985u b=0 ; 128 kohm, head room and half-swing below VDD
+XMAR VCM VCM HA HA sg13_lv_pmos w=48u l=16u ng=96 as=7.35p ad=7.35p ps=78.4u pd=78.4u ; NRL replica, 96 NRL units at about twice their current density
+XMCL VSS GC VCM VCM sg13_lv_pmos w=20u l=1u ng=4 as=4.5p ad=4.5p ps=31.8u pd=31.8u ; four C units, pulls VCM down to the fold edge where that edge is lower
 
 * CMFB
-XMS1 VDD OUTP CT VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; sense, gate only on the output
-XMS2 VDD OUTN CT VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; as MS1
-XMR PC VCM CT VSS sg13_lv_nmos w=4u l=1u ng=2 as=0.9p ad=0.9p ps=6.9u pd=6.9u ; reference side, twice a sense device
-XMC0 PC PC VDD VDD sg13_lv_pmos w=5u l=4u ng=2 as=1.125p ad=1.125p ps=8.4u pd=8.4u ; CMFB diode, two C units (2.5u/4u) at 1.25 uA each
-XMC1 OUTP PC VDD VDD sg13_lv_pmos w=10u l=4u ng=4 as=1.875p ad=1.875p ps=14u pd=14u ; 5 uA set by the CMFB, four C units, covers the mirror errors
-XMC2 OUTN PC VDD VDD sg13_lv_pmos w=10u l=4u ng=4 as=1.875p ad=1.875p ps=14u pd=14u ; as MC1
+XMSP VDD OUTP CT VSS sg13_lv_nmos w=20u l=2u ng=4 as=4.5p ad=4.5p ps=31.8u pd=31.8u ; sense, gate only on the output
+XMSN VDD OUTN CT VSS sg13_lv_nmos w=20u l=2u ng=4 as=4.5p ad=4.5p ps=31.8u pd=31.8u ; as MSP
+XMR PC VCM CT VSS sg13_lv_nmos w=40u l=2u ng=8 as=7.5p ad=7.5p ps=53u pd=53u ; reference side, twice a sense device
+XMPC PC PC SPC VDD sg13_lv_pmos w=20u l=2u ng=4 as=4.5p ad=4.5p ps=31.8u pd=31.8u ; CMFB diode, four G units; 2 um keeps the PC pole well above the loop's unity gain
+XRPC VDD SPC VSS rppd w=2u l=123u b=0 ; 16 kohm
 
-* negative-resistance load
-XM9A1 H9A1 VA VDD VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; head, stack of four R units in weak inversion
-XM9A2 H9A2 VA H9A1 VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; as XM9A1
-XM9A3 H9A3 VA H9A2 VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; as XM9A1
-XM9A4 H VA H9A3 VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; as XM9A1
-XM9B1 H9B1 VA VDD VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; second stack
-XM9B2 H9B2 VA H9B1 VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; as XM9B1
-XM9B3 H9B3 VA H9B2 VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; as XM9B1
-XM9B4 H VA H9B3 VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; as XM9B1
-XM5 OUTP OUTP H H sg13_lv_pmos w=2u l=2u ng=2 as=0.6p ad=0.6p ps=5.2u pd=5.2u ; diode pair, two NRL units of 1u/2u, weak inversion with V_SG above 4 U_T at ff and 105 C
-XM6 OUTN OUTN H H sg13_lv_pmos w=2u l=2u ng=2 as=0.6p ad=0.6p ps=5.2u pd=5.2u ; as M5
-XM7 OUTP OUTN H H sg13_lv_pmos w=6u l=2u ng=6 as=1.8p ad=1.8p ps=15.6u pd=15.6u ; cross-coupled pair, six NRL units
-XM8 OUTN OUTP H H sg13_lv_pmos w=6u l=2u ng=6 as=1.8p ad=1.8p ps=15.6u pd=15.6u ; as M7
+* negative-resistance load, NRL unit 0.5u/16u
+XM9A H9A VA VDD VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; head, stack of sixteen R units in weak inversion, so that the 16 codes bracket r0 with G_p near 30 nS
+XM9B H9B VA H9A VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; as XM9A
+XM9C H9C VA H9B VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; as XM9A
+XM9D H9D VA H9C VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; as XM9A
+XM9E H9E VA H9D VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; as XM9A
+XM9F H9F VA H9E VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; as XM9A
+XM9G H9G VA H9F VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; as XM9A
+XM9H H9H VA H9G VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; as XM9A
+XM9I H9I VA H9H VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; as XM9A
+XM9J H9J VA H9I VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; as XM9A
+XM9K H9K VA H9J VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; as XM9A
+XM9L H9L VA H9K VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; as XM9A
+XM9M H9M VA H9L VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; as XM9A
+XM9N H9N VA H9M VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; as XM9A
+XM9O H9O VA H9N VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; as XM9A
+XM9P H VA H9O VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; as XM9A
+XM5 OUTP OUTP H H sg13_lv_pmos w=0.5u l=16u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; diode, one NRL unit; low W/L keeps V_SG above V_DSAT at ff and 105 C
+XM6 OUTN OUTN H H sg13_lv_pmos w=0.5u l=16u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; as M5
+XM7 OUTP OUTN H H sg13_lv_pmos w=1.5u l=16u ng=3 as=0.3p ad=0.3p ps=3.2u pd=3.2u ; cross-coupled, three NRL units
+XM8 OUTN OUTP H H sg13_lv_pmos w=1.5u l=16u ng=3 as=0.3p ad=0.3p ps=3.2u pd=3.2u ; as M7
 
 * integration capacitor
 XC1A OUTP OUTN cap_cmim w=54.5u l=54.5u ; 4.45 pF half, C1 of 10.4 pF with the common-mode pair
@@ -67,13 +108,18 @@ XCCN OUTN VSS cap_cmim w=44.7u l=44.7u ; as XCCP
 XMRN OUTP RST OUTN VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; long channel keeps the off leak far below G_p
 XMRP OUTP RSTB OUTN VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; PMOS half of the reset switch, twice the NMOS width for a flat on-resistance
 
-* power-down switches
-XMPD1 IB PD VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; holds the bias diode off in power-down, switch only
-XMPD2 PB PDB VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; holds the load bias off in power-down, switch only
-XMPD3 PC PDB VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; holds the CMFB bias off in power-down, switch only
-XMPD4 OUTP PD VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; output to VSS in power-down, long for a low off leak
+* power-down switches and footers
+XMPD1 IB PD VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; holds the bias diode off, switch only
+XMPD2 PB PDB VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; fold sources off, switch only
+XMPD3 PC PDB VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; CMFB share off, switch only
+XMPD4 OUTP PD VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; output to VSS, long for a low off leak
 XMPD5 OUTN PD VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; as XMPD4
-XMPD6 CG PD VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; cascode gate to VSS in power-down, long for a low off leak
+XMPD6 NCG PD VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; NMOS cascodes off
+XMPD7 PCG PDB VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; PMOS cascodes off
+XMFN0 FN0 PDB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; footer, XMN0's drain sits at VDD in power-down
+XMFN1 FN1 PDB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; footer of the cascode bias string
+XMFN2 FN2 PDB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; footer of the replica string
+XMFCT FCT PDB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; footer of the CMFB tail
 
 .include wires/int1.spice
 .ends int1

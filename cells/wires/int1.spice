@@ -10,4 +10,9 @@ XCW8 PC VSS cparasitic c=10f
 XCW9 H VSS cparasitic c=10f
 XCW10 CT VSS cparasitic c=5f
 XCW11 IB VSS cparasitic c=10f
-XCW12 CG VSS cparasitic c=10f
+XCW12 DN VSS cparasitic c=15f
+XCW13 DP VSS cparasitic c=15f
+XCW14 PCG VSS cparasitic c=10f
+XCW15 NCG VSS cparasitic c=10f
+XCW16 KP VSS cparasitic c=10f
+XCW17 KN VSS cparasitic c=10f

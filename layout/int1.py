@@ -1,0 +1,426 @@
+#!/usr/bin/env python3
+"""int1 layout generator"""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "cap_cmim": "cmim"}
+ORDER = ["nmos", "pmos", "rppd", "cmim"]
+
+# Placement, in um
+ROW_WIDTH = 420.0
+UNIT_WIDTH = 200.0
+SEGMENT_MAX = 100.0
+GRID = 0.005
+TRACK_PITCH = 0.8
+WIRE = 0.3
+VIA = 0.19
+BUS_PITCH = 0.8
+RING_MARGIN = 4.0
+
+# GDS layers of SG13G2
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
+    "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "NWell": (31, 0), "Metal4.pin": (50, 2), "Metal4.text": (50, 25),
+}
+
+
+class NetlistError(RuntimeError):
+    pass
+
+
+def value(text):
+    """A SPICE number such as 2u or 0.13u, in its base unit."""
+    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())
+    if not match:
+        raise NetlistError(f"cannot read the number {text!r}")
+    return float(match.group(1)) * scales.get(match.group(2), 1.0)
+
+
+def read_subckt(path, name):
+    """Ports and devices of one subcircuit, as (ports, [(instance, kind, nets, parameters)])."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path} does not exist")
+    lines = []
+    for raw in path.read_text().splitlines():
+        line = raw.split(";", 1)[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+
+    ports = None
+    devices = []
+    for line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1] == name:
+            ports = words[2:]
+            continue
+        if ports is None:
+            continue
+        if head == ".ends":
+            break
+        if head.startswith("."):
+            continue
+        if not head.startswith("x"):
+            raise NetlistError(f"{name}: cannot draw the element {words[0]}")
+        positional = [word for word in words[1:] if "=" not in word]
+        parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        if not positional or positional[-1] not in KINDS:
+            raise NetlistError(f"{name}: {words[0]} is no kit device")
+        kind = KINDS[positional[-1]]
+        nets = positional[:-1]
+        expected = {"nmos": 4, "pmos": 4, "rppd": 3, "cmim": 2}[kind]
+        if len(nets) != expected:
+            raise NetlistError(f"{name}: {words[0]} has {len(nets)} nets, not {expected}")
+        for key in {"nmos": ("w", "l", "ng"), "pmos": ("w", "l", "ng"), "rppd": ("w", "l"),
+                    "cmim": ("w", "l")}[kind]:
+            if key not in parameters:
+                raise NetlistError(f"{name}: {words[0]} gives no {key}")
+        devices.append((words[0], kind, nets, parameters))
+    else:
+        if ports is None:
+            raise NetlistError(f"{path} holds no subcircuit {name}")
+        raise NetlistError(f"{path}: subcircuit {name} has no .ends")
+    if ports is None:
+        raise NetlistError(f"{path} holds no subcircuit {name}")
+    if not devices:
+        raise NetlistError(f"{path}: subcircuit {name} holds no device")
+    return ports, devices
+
+
+def snap(number):
+    return round(round(number / GRID) * GRID, 6)
+
+
+def segments(length):
+    """Equal series segments of a resistor body, each on the grid and at most SEGMENT_MAX, summing to length."""
+    if length <= 0:
+        raise NetlistError(f"resistor length {length} is not positive")
+    count = max(1, math.ceil(length / SEGMENT_MAX - 1e-9))
+    piece = snap(length / count)
+    parts = [piece] * (count - 1)
+    parts.append(snap(length - piece * (count - 1)))
+    return parts
+
+
+def units(width_um, length_um, fingers):
+    """Split a transistor into parallel units no wider than UNIT_WIDTH, as (unit width, fingers) each."""
+    if fingers < 1:
+        raise NetlistError("a transistor needs one finger or more")
+    pitch = length_um + 0.38
+    for count in range(1, fingers + 1):
+        if fingers % count == 0 and (fingers // count) * pitch + 0.3 <= UNIT_WIDTH:
+            return [(snap(width_um / count), fingers // count)] * count
+    return [(snap(width_um / fingers), 1)] * fingers
+
+
+def um(number):
+    return f"{snap(number):g}u"
+
+
+class Drawing:
+    """Shapes of the top cell, with the PCells and the nets of every strap."""
+
+    def __init__(self, pya):
+        self.pya = pya
+        self.layout = pya.Layout()
+        self.layout.technology_name = "sg13g2"
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("int1")
+        self.layers = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
+        self.straps = []
+
+    def box(self, layer, left, bottom, right, top):
+        self.top.shapes(self.layers[layer]).insert(
+            self.pya.DBox(min(left, right), min(bottom, top), max(left, right), max(bottom, top)))
+
+    def square(self, layer, x, y, side):
+        self.box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+    def pcell(self, name, parameters, x, y, rotate=False):
+        cell = self.layout.create_cell(name, "SG13_dev", parameters)
+        if cell is None:
+            raise NetlistError(f"the kit has no PCell {name}")
+        transform = self.pya.DCplxTrans(1.0, 90.0 if rotate else 0.0, False, x, y)
+        self.top.insert(self.pya.DCellInstArray(cell.cell_index(), transform))
+        return cell.dbbox()
+
+    def via1_up(self, net, x, y):
+        """A Via1 on Metal1 at (x, y), starting a Metal2 strap."""
+        self.square("Via1", x, y, VIA)
+        self.square("Metal1", x, y, 0.39)
+        self.straps.append((net, x, y, "Metal2"))
+
+
+def draw_mos(drawing, kind, nets, width, length, fingers, x0, y0):
+    """One MOS unit with its gate strap, S and D bars and, for PMOS, its well tap. Returns the right edge."""
+    drain, gate, source, body = nets
+    finger = width / fingers
+    pitch = length + 0.38
+    left = x0 + 1.8
+    drawing.pcell(kind, {"w": um(width), "l": um(length), "ng": str(fingers)}, left, y0)
+    right = left + fingers * pitch + 0.3
+    stripes = [left + 0.15 + k * pitch for k in range(fingers + 1)]
+
+    # join the gate fingers above the channel
+    bar_bottom, bar_top = y0 + finger + 0.5, y0 + finger + 0.9
+    for k in range(fingers):
+        xg = left + 0.34 + k * pitch
+        drawing.box("GatPoly", xg, y0 + finger, xg + length, bar_top)
+    drawing.box("GatPoly", x0 - 0.25, bar_bottom, left + 0.34 + (fingers - 1) * pitch + length, bar_top)
+    gate_y = (bar_bottom + bar_top) / 2
+    drawing.square("GatPoly", x0, gate_y, 0.5)
+    drawing.square("Cont", x0, gate_y, 0.16)
+    drawing.square("Metal1", x0, gate_y, 0.4)
+    drawing.via1_up(gate, x0, gate_y)
+
+    # join the sources below
+    source_y = y0 - 0.85
+    for x in stripes[0::2]:
+        drawing.box("Metal1", x - 0.08, source_y, x + 0.08, y0 + finger / 2)
+    drawing.box("Metal1", x0 + 0.9 - 0.15, source_y - 0.15, stripes[-1 if fingers % 2 == 0 else -2] + 0.08,
+                source_y + 0.15)
+    drawing.via1_up(source, x0 + 0.9, source_y)
+
+    # join the drains above the gate bar
+    drain_y = y0 + finger + 1.45
+    drain_x = right + 0.9
+    for x in stripes[1::2]:
+        drawing.box("Metal1", x - 0.08, y0 + finger / 2, x + 0.08, drain_y + 0.15)
+    drawing.box("Metal1", stripes[1] - 0.08, drain_y - 0.15, drain_x + 0.15, drain_y + 0.15)
+    drawing.via1_up(drain, drain_x, drain_y)
+    edge = drain_x + 0.5
+
+    # tap the well along the whole unit, below the source bar
+    if kind == "pmos":
+        tap_left = x0 - 1.4
+        drawing.pcell("ntap1", {"w": um(edge - tap_left), "l": "1u"}, tap_left, y0 - 2.5)
+        drawing.via1_up(body, x0 - 0.9, y0 - 2.0)
+        drawing.box("NWell", tap_left - 0.5, y0 - 3.0, edge + 0.5, y0 + finger + 2.1)
+    elif body != "VSS":
+        raise NetlistError(f"an NMOS body on {body}; only VSS is tied here")
+    return edge
+
+
+def draw_resistor(drawing, nets, width, length, x0, y0):
+    """A resistor as series segments joined alternately at the top and the bottom. Returns the right edge."""
+    plus, minus, body = nets
+    if body != "VSS":
+        raise NetlistError(f"a resistor body on {body}; only VSS is tied here")
+    parts = segments(length)
+    pitch = width + 1.6
+    x = x0
+    ends = []
+    for index, part in enumerate(parts):
+        drawing.pcell("rppd", {"w": um(width), "l": um(part), "b": "0"}, x, y0)
+        ends.append((x, y0 - 0.28, y0 + part + 0.28))
+        x += pitch
+
+    # chain the segments
+    for index in range(len(parts) - 1):
+        (xa, bottom_a, top_a), (xb, bottom_b, top_b) = ends[index], ends[index + 1]
+        y = top_a if index % 2 == 0 else bottom_a
+        drawing.box("Metal1", xa + 0.02, y - 0.15, xb + width - 0.02, y + 0.15)
+
+    # strap the two free ends
+    first_x, first_bottom, _ = ends[0]
+    last_x, last_bottom, last_top = ends[-1]
+    last_y = last_bottom if len(parts) % 2 == 0 else last_top
+    drawing.via1_up(plus, first_x + width / 2, first_bottom)
+    drawing.via1_up(minus, last_x + width / 2 + (0.8 if len(parts) == 1 else 0.0), last_y)
+    return x - 1.6 + 0.5
+
+
+def draw_cap(drawing, nets, width, length, x0, y0):
+    """A MIM capacitor with its top plate (TopMetal1) and bottom plate (Metal5) strapped upward."""
+    top_plate, bottom_plate = nets
+    drawing.pcell("cmim", {"w": um(width), "l": um(length)}, x0, y0)
+    drawing.straps.append((bottom_plate, x0 + 1.0, y0 + length + 0.3, "Metal5"))
+    drawing.straps.append((top_plate, x0 + width - 2.0, y0 + length - 1.0, "TopMetal1"))
+    return x0 + width + 0.6
+
+
+def stack(drawing, x, y, source):
+    """Vias from a strap's layer down to the Metal3 track at (x, y)."""
+    if source == "Metal2":
+        drawing.square("Via2", x, y, VIA)
+        drawing.square("Metal2", x, y, 0.39)
+        return
+    if source == "TopMetal1":
+        drawing.square("TopVia1", x, y, 0.42)
+        drawing.square("TopMetal1", x, y, 1.64)
+        drawing.square("Metal5", x, y, 0.84)
+    drawing.square("Via4", x, y, VIA)
+    drawing.square("Metal5", x, y, 0.5)
+    drawing.square("Metal4", x, y, 0.5)
+    drawing.square("Via3", x, y, VIA)
+
+
+def draw(netlist, gds, pya):
+    ports, devices = read_subckt(netlist, "int1")
+    drawing = Drawing(pya)
+
+    # collect the nets for the bus
+    nets = list(ports)
+    for _, kind, device_nets, _ in devices:
+        for net in device_nets:
+            if net not in nets:
+                nets.append(net)
+    bus_x = {net: 2.0 + index * BUS_PITCH for index, net in enumerate(nets)}
+    row_left = 2.0 + len(nets) * BUS_PITCH + 3.0
+
+    # sort the devices into rows by kind
+    rows = []
+    for kind in ORDER:
+        items = [device for device in devices if device[1] == kind]
+        row = []
+        x = 0.0
+        for name, _, device_nets, parameters in items:
+            if kind in ("nmos", "pmos"):
+                width, length = value(parameters["w"]) * 1e6, value(parameters["l"]) * 1e6
+                pieces = units(width, length, int(parameters["ng"]))
+                for unit_width, fingers in pieces:
+                    size = fingers * (length + 0.38) + 0.3 + 4.0 + (1.5 if kind == "pmos" else 0.0)
+                    entry = (kind, device_nets, (unit_width, length, fingers), size)
+                    if x + size > ROW_WIDTH and row:
+                        rows.append(row)
+                        row, x = [], 0.0
+                    row.append(entry)
+                    x += size + (4.5 if kind == "pmos" else 1.5)
+            else:
+                width, length = value(parameters["w"]) * 1e6, value(parameters["l"]) * 1e6
+                size = len(segments(length)) * (width + 1.6) + 1.0 if kind == "rppd" else width + 6.0
+                entry = (kind, device_nets, (width, length), size)
+                if x + size > ROW_WIDTH and row:
+                    rows.append(row)
+                    row, x = [], 0.0
+                row.append(entry)
+                x += size + 1.5
+        if row:
+            rows.append(row)
+
+    # place each row with its channel above
+    y = 0.0
+    track_ys = {}
+    span = 0.0
+    for row in rows:
+        kind = row[0][0]
+        start = len(drawing.straps)
+        if kind == "nmos":
+            tie_left = row_left - 1.5
+            bottom = y + 1.2
+            y_device = bottom + 2.2
+        elif kind == "pmos":
+            y_device = y + 3.5
+        elif kind == "rppd":
+            y_device = y + 1.0
+        else:
+            y_device = y + 1.2
+        x = row_left
+        height = 0.0
+        for entry_kind, device_nets, sizes, size in row:
+            if entry_kind in ("nmos", "pmos"):
+                width, length, fingers = sizes
+                edge = draw_mos(drawing, entry_kind, device_nets, width, length, fingers, x, y_device)
+                height = max(height, width / fingers + 2.2)
+                x = edge + (4.5 if entry_kind == "pmos" else 1.5)
+            elif entry_kind == "rppd":
+                width, length = sizes
+                edge = draw_resistor(drawing, device_nets, width, length, x, y_device)
+                height = max(height, max(segments(length)) + 0.7)
+                x = edge + 1.5
+            else:
+                width, length = sizes
+                edge = draw_cap(drawing, device_nets, width, length, x, y_device)
+                height = max(height, length + 1.0)
+                x = edge + 6.0
+        span = max(span, x)
+
+        # tie the substrate under an NMOS row
+        if kind == "nmos":
+            drawing.pcell("ptap1", {"w": um(x - tie_left), "l": "1u"}, tie_left, y)
+            drawing.via1_up("VSS", row_left - 1.0, y + 0.5)
+
+        # lay one track a net in the channel
+        row_nets = []
+        for net, *_ in drawing.straps[start:]:
+            if net not in row_nets:
+                row_nets.append(net)
+        channel = y_device + height + (3.0 if kind == "cmim" else 1.5)
+        tracks = {net: channel + index * TRACK_PITCH for index, net in enumerate(row_nets)}
+        for net, track_y in tracks.items():
+            xs = [strap_x for strap_net, strap_x, _, _ in drawing.straps[start:] if strap_net == net]
+            drawing.box("Metal3", bus_x[net] - WIRE / 2, track_y - WIRE / 2, max(xs) + 0.25, track_y + WIRE / 2)
+            drawing.square("Via3", bus_x[net], track_y, VIA)
+            drawing.square("Metal4", bus_x[net], track_y, 0.39)
+            track_ys.setdefault(net, []).append(track_y)
+        for net, strap_x, strap_y, layer in drawing.straps[start:]:
+            strap_width = {"Metal2": WIRE, "Metal5": 0.6, "TopMetal1": 1.64}[layer]
+            drawing.box(layer, strap_x - strap_width / 2, strap_y - strap_width / 2, strap_x + strap_width / 2,
+                        tracks[net] + strap_width / 2)
+            stack(drawing, strap_x, tracks[net], layer)
+        y = channel + len(row_nets) * TRACK_PITCH + 3.0
+
+    # ring the cell with substrate ties
+    ring_left, ring_bottom = -RING_MARGIN, -RING_MARGIN
+    ring_right, ring_top = span + RING_MARGIN, y + RING_MARGIN
+    drawing.pcell("ptap1", {"w": um(ring_right - ring_left + 1.0), "l": "1u"}, ring_left - 1.0, ring_bottom - 1.0)
+    drawing.pcell("ptap1", {"w": um(ring_right - ring_left + 1.0), "l": "1u"}, ring_left - 1.0, ring_top)
+    drawing.pcell("ptap1", {"w": "1u", "l": um(ring_top - ring_bottom)}, ring_left - 1.0, ring_bottom)
+    drawing.pcell("ptap1", {"w": "1u", "l": um(ring_top - ring_bottom)}, ring_right - 1.0, ring_bottom)
+    inner = 0.08
+    outer_left, outer_bottom = ring_left - 1.0 + inner, ring_bottom - 1.0 + inner
+    outer_right, outer_top = ring_right - inner, ring_top + 1.0 - inner
+    drawing.box("Metal1", outer_left, outer_bottom, outer_right, ring_bottom - inner)
+    drawing.box("Metal1", outer_left, ring_top + inner, outer_right, outer_top)
+    drawing.box("Metal1", outer_left, outer_bottom, ring_left - inner, outer_top)
+    drawing.box("Metal1", ring_right - 1.0 + inner, outer_bottom, outer_right, outer_top)
+    vss_x = bus_x["VSS"]
+    ring_y = ring_bottom - 0.5
+    drawing.square("Via1", vss_x, ring_y, VIA)
+    drawing.square("Metal2", vss_x, ring_y, 0.39)
+    drawing.square("Via2", vss_x, ring_y, VIA)
+    drawing.square("Metal3", vss_x, ring_y, 0.39)
+    drawing.square("Via3", vss_x, ring_y, VIA)
+    track_ys["VSS"].append(ring_y)
+
+    # run one vertical trunk a net, and label the ports on it
+    for net, ys in track_ys.items():
+        low, high = min(ys), max(ys)
+        drawing.box("Metal4", bus_x[net] - WIRE / 2, low - 0.2, bus_x[net] + WIRE / 2, high + 0.2)
+        if net in ports:
+            drawing.box("Metal4.pin", bus_x[net] - WIRE / 2, low - 0.2, bus_x[net] + WIRE / 2, high + 0.2)
+            label = pya.DText(net, pya.DTrans(bus_x[net], (low + high) / 2))
+            drawing.top.shapes(drawing.layers["Metal4.text"]).insert(label)
+    for port in ports:
+        if port not in track_ys:
+            raise NetlistError(f"port {port} reaches no device")
+
+    Path(gds).parent.mkdir(parents=True, exist_ok=True)
+    drawing.layout.write(str(gds))
+    box = drawing.top.dbbox()
+    print(f"int1: {len(devices)} devices in {len(rows)} rows, {box.width():.1f} x {box.height():.1f} um, "
+          f"written to {gds}", flush=True)
+
+
+def main():
+    import pya
+
+    netlist = globals().get("netlist", "cells/int1.spice")
+    gds = globals().get("gds", "build/gds/int1.gds")
+    try:
+        draw(netlist, gds, pya)
+    except NetlistError as error:
+        print(f"int1 layout failed: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
