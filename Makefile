@@ -29,6 +29,8 @@ layout:
 	mkdir -p build/gds
 	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/int1.py \
 		-rd netlist=cells/int1.spice -rd gds=build/gds/int1.gds
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/snapshot.py \
+		-rd gds=build/gds/int1.gds -rd png=doc/int1-layout.png
 	$(PYTHON) layout/kit_rules.py build/gds/int1.gds
 
 test: pytest signoff

@@ -38,8 +38,8 @@ XMBU NBU NBU VSS VSS sg13_lv_nmos w=80u l=4u ng=16 as=13.5p ad=13.5p ps=95.4u pd
 * input pair and degeneration
 XM1 DN INP SP VSS sg13_lv_nmos w=40u l=2u ng=8 as=7.5p ad=7.5p ps=53u pd=53u ; wide and 2 um long for a low V_GS, so the tails keep their room with the gate at 0.65 V
 XM2 DP INN SN VSS sg13_lv_nmos w=40u l=2u ng=8 as=7.5p ad=7.5p ps=53u pd=53u ; as M1
-XRD1 SP TAP VSS rppd w=2u l=174u b=0 ; half of the degeneration, Gm1 = 20 uS with 2/gm
-XRD2 TAP SN VSS rppd w=2u l=174u b=0 ; as XRD1
+XRD1 SP TAP VSS rppd w=2u l=156u b=0 ; half of the degeneration, Gm1 = 20 uS with 2/gm
+XRD2 TAP SN VSS rppd w=2u l=156u b=0 ; as XRD1
 
 * fold sources
 XMF1 DN PB SF1 VDD sg13_lv_pmos w=160u l=4u ng=32 as=25.5p ad=25.5p ps=180.2u pd=180.2u ; sixteen F units, 20 uA, about the pair current
@@ -99,10 +99,10 @@ XM7 OUTP OUTN H H sg13_lv_pmos w=1.5u l=16u ng=3 as=0.3p ad=0.3p ps=3.2u pd=3.2u
 XM8 OUTN OUTP H H sg13_lv_pmos w=1.5u l=16u ng=3 as=0.3p ad=0.3p ps=3.2u pd=3.2u ; as M7
 
 * integration capacitor
-XC1A OUTP OUTN cap_cmim w=54.5u l=54.5u ; 4.45 pF half, C1 of 10.4 pF with the common-mode pair
-XC1B OUTN OUTP cap_cmim w=54.5u l=54.5u ; anti-parallel half
-XCCP OUTP VSS cap_cmim w=44.7u l=44.7u ; 3 pF common-mode load, sets the CMFB unity gain below the PC pole
-XCCN OUTN VSS cap_cmim w=44.7u l=44.7u ; as XCCP
+XC1A OUTP OUTN cap_cmim w=49.7u l=49.7u ; 3.7 pF half, C1 of 10.4 pF with the common-mode pair
+XC1B OUTN OUTP cap_cmim w=49.7u l=49.7u ; anti-parallel half
+XCCP OUTP VSS cap_cmim w=63.2u l=63.2u ; 6 pF common-mode load, holds the CMFB unity gain near 2 MHz, below the PC and fold-node poles
+XCCN OUTN VSS cap_cmim w=63.2u l=63.2u ; as XCCP
 
 * reset switch
 XMRN OUTP RST OUTN VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; long channel keeps the off leak far below G_p

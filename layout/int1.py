@@ -121,6 +121,52 @@ def units(width_um, length_um, fingers):
     return [(snap(width_um / fingers), 1)] * fingers
 
 
+def partner(name):
+    """The name of a device's matched twin: 1 and 2, 5 and 6 or 7 and 8, P and N."""
+    last = name[-1]
+    if last.isdigit() and int(last) % 2 == 1:
+        return name[:-1] + str(int(last) + 1)
+    if last.isdigit() and int(last) % 2 == 0 and last != "0":
+        return name[:-1] + str(int(last) - 1)
+    swaps = {"P": "N", "N": "P"}
+    if last.upper() in swaps and len(name) > 2:
+        return name[:-1] + swaps[last.upper()]
+    return None
+
+
+def interleave(items):
+    """MOS units in placement order, each matched pair split into halves and placed ABBA.
+
+    A pair is two devices of one kind and one size whose names differ only as partner() says.
+    A pair with an odd finger count is placed side by side (AB).
+    """
+    by_name = {item[0].upper(): item for item in items}
+    placed = set()
+    order = []
+    for name, kind, nets, parameters in items:
+        if name.upper() in placed:
+            continue
+        width, length = value(parameters["w"]) * 1e6, value(parameters["l"]) * 1e6
+        fingers = int(parameters["ng"])
+        twin_name = partner(name.upper())
+        twin = by_name.get(twin_name) if twin_name else None
+        if twin and twin_name not in placed and twin[1] == kind and all(
+                twin[3].get(key) == parameters.get(key) for key in ("w", "l", "ng")):
+            pieces = units(width, length, fingers)
+            if len(pieces) == 1 and fingers % 2 == 0:
+                pieces = [(snap(width / 2), fingers // 2)] * 2
+            for index, (unit_width, unit_fingers) in enumerate(pieces):
+                first, second = (nets, twin[2]) if index % 2 == 0 else (twin[2], nets)
+                order.append((unit_width, length, unit_fingers, first))
+                order.append((unit_width, length, unit_fingers, second))
+            placed.update({name.upper(), twin_name})
+            continue
+        for unit_width, unit_fingers in units(width, length, fingers):
+            order.append((unit_width, length, unit_fingers, nets))
+        placed.add(name.upper())
+    return order
+
+
 def um(number):
     return f"{snap(number):g}u"
 
@@ -282,19 +328,17 @@ def draw(netlist, gds, pya):
         items = [device for device in devices if device[1] == kind]
         row = []
         x = 0.0
-        for name, _, device_nets, parameters in items:
-            if kind in ("nmos", "pmos"):
-                width, length = value(parameters["w"]) * 1e6, value(parameters["l"]) * 1e6
-                pieces = units(width, length, int(parameters["ng"]))
-                for unit_width, fingers in pieces:
-                    size = fingers * (length + 0.38) + 0.3 + 4.0 + (1.5 if kind == "pmos" else 0.0)
-                    entry = (kind, device_nets, (unit_width, length, fingers), size)
-                    if x + size > ROW_WIDTH and row:
-                        rows.append(row)
-                        row, x = [], 0.0
-                    row.append(entry)
-                    x += size + (4.5 if kind == "pmos" else 1.5)
-            else:
+        if kind in ("nmos", "pmos"):
+            for unit_width, length, fingers, device_nets in interleave(items):
+                size = fingers * (length + 0.38) + 0.3 + 4.0 + (1.5 if kind == "pmos" else 0.0)
+                entry = (kind, device_nets, (unit_width, length, fingers), size)
+                if x + size > ROW_WIDTH and row:
+                    rows.append(row)
+                    row, x = [], 0.0
+                row.append(entry)
+                x += size + (4.5 if kind == "pmos" else 1.5)
+        else:
+            for name, _, device_nets, parameters in items:
                 width, length = value(parameters["w"]) * 1e6, value(parameters["l"]) * 1e6
                 size = len(segments(length)) * (width + 1.6) + 1.0 if kind == "rppd" else width + 6.0
                 entry = (kind, device_nets, (width, length), size)
@@ -373,8 +417,11 @@ def draw(netlist, gds, pya):
     ring_right, ring_top = span + RING_MARGIN, y + RING_MARGIN
     drawing.pcell("ptap1", {"w": um(ring_right - ring_left + 1.0), "l": "1u"}, ring_left - 1.0, ring_bottom - 1.0)
     drawing.pcell("ptap1", {"w": um(ring_right - ring_left + 1.0), "l": "1u"}, ring_left - 1.0, ring_top)
-    drawing.pcell("ptap1", {"w": "1u", "l": um(ring_top - ring_bottom)}, ring_left - 1.0, ring_bottom)
-    drawing.pcell("ptap1", {"w": "1u", "l": um(ring_top - ring_bottom)}, ring_right - 1.0, ring_bottom)
+    # stop the side segments short of the corners, because their end contacts can otherwise
+    # fall within the contact space of the top and bottom segments
+    side = um(ring_top - ring_bottom - 0.8)
+    drawing.pcell("ptap1", {"w": "1u", "l": side}, ring_left - 1.0, ring_bottom + 0.4)
+    drawing.pcell("ptap1", {"w": "1u", "l": side}, ring_right - 1.0, ring_bottom + 0.4)
     inner = 0.08
     outer_left, outer_bottom = ring_left - 1.0 + inner, ring_bottom - 1.0 + inner
     outer_right, outer_top = ring_right - inner, ring_top + 1.0 - inner

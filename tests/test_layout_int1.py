@@ -104,3 +104,25 @@ def test_drawn_cell_has_its_ports_and_ties(tmp_path):
     ports, _ = int1.read_subckt(ROOT / "cells" / "int1.spice", "int1")
     assert labels == set(ports)
     assert kit_rules.tie_distance(layout, cell) <= kit_rules.TIE_DISTANCE_UM
+
+
+def test_matched_pairs_are_placed_abba():
+    items = [("XM1", "nmos", ["DN", "INP", "SP", "VSS"], {"w": "40u", "l": "2u", "ng": "8"}),
+             ("XMB", "nmos", ["IB", "IB", "SB", "VSS"], {"w": "20u", "l": "4u", "ng": "4"}),
+             ("XM2", "nmos", ["DP", "INN", "SN", "VSS"], {"w": "40u", "l": "2u", "ng": "8"}),
+             ("XM7", "pmos", ["OUTP", "OUTN", "H", "H"], {"w": "1.5u", "l": "16u", "ng": "3"}),
+             ("XM8", "pmos", ["OUTN", "OUTP", "H", "H"], {"w": "1.5u", "l": "16u", "ng": "3"})]
+    order = int1.interleave(items)
+    drains = [nets[0] for _, _, _, nets in order]
+    print("placement", drains)
+    assert drains == ["DN", "DP", "DP", "DN", "IB", "OUTP", "OUTN"]
+    assert all(fingers == 4 and width == 20.0 for width, _, fingers, nets in order[:4])
+    assert order[5][2] == 3
+
+
+def test_unequal_twins_are_not_paired():
+    items = [("XM1", "nmos", ["A", "G", "S", "VSS"], {"w": "40u", "l": "2u", "ng": "8"}),
+             ("XM2", "nmos", ["B", "G", "S", "VSS"], {"w": "20u", "l": "2u", "ng": "8"})]
+    assert [nets[0] for *_, nets in int1.interleave(items)] == ["A", "B"]
+    assert [nets[0] for *_, nets in int1.interleave(items[::-1])] == ["B", "A"]
+    assert int1.partner("XMSP") == "XMSN" and int1.partner("XM6") == "XM5" and int1.partner("XMB") is None
