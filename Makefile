@@ -7,7 +7,7 @@ SEQ_GATES := build/seq/drytrim_seq.v
 SEQ := build/seq/drytrim_seq.spice
 SEQ_VVP := build/seq/drytrim_seq.vvp
 
-.PHONY: all stair seq test pytest signoff loop clean
+.PHONY: all stair seq test pytest signoff loop clean layout
 
 all: stair
 
@@ -38,6 +38,15 @@ stair: seq
 # check the loop coefficients in a discrete-time loop
 loop:
 	$(PYTHON) scripts/loop_check.py
+
+# draw int1 and measure its latch-up and wide-metal rules
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/int1.py \
+		-rd netlist=cells/int1.spice -rd gds=build/gds/int1.gds
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/snapshot.py \
+		-rd gds=build/gds/int1.gds -rd png=doc/int1-layout.png
+	$(PYTHON) layout/kit_rules.py build/gds/int1.gds
 
 test: pytest signoff
 
