@@ -7,7 +7,7 @@ SEQ_GATES := build/seq/drytrim_seq.v
 SEQ := build/seq/drytrim_seq.spice
 SEQ_VVP := build/seq/drytrim_seq.vvp
 
-.PHONY: all stair seq test pytest signoff loop clean layout
+.PHONY: all stair seq test pytest signoff loop clean layout layout-png
 
 all: stair
 
@@ -40,20 +40,30 @@ loop:
 	$(PYTHON) scripts/loop_check.py
 
 # draw int1 and measure its latch-up and wide-metal rules
-layout:
+layout: build/gds/int1.gds build/schematic/int1.spice
+	$(PYTHON) layout/kit_rules.py build/gds/int1.gds
+
+# int1's schematic without its estimated wire loads, which the drawn cell replaces
+build/schematic/int1.spice: cells/int1.spice
+	mkdir -p build/schematic
+	sed '/^\.include wires\/int1\.spice$$/d' $< > $@
+
+build/gds/int1.gds: layout/int1.py cells/int1.spice
 	mkdir -p build/gds
 	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/int1.py \
-		-rd netlist=cells/int1.spice -rd gds=build/gds/int1.gds
+		-rd netlist=cells/int1.spice -rd gds=$@
+
+# picture of the drawn int1 for the datasheet
+layout-png: build/gds/int1.gds
 	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/snapshot.py \
 		-rd gds=build/gds/int1.gds -rd png=doc/int1-layout.png
-	$(PYTHON) layout/kit_rules.py build/gds/int1.gds
 
 test: pytest signoff
 
 pytest: seq
 	$(PYTHON) -m pytest -q tests
 
-signoff: seq
+signoff: seq layout
 	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
 
 clean:

@@ -113,8 +113,9 @@ def wide_spaces(layout, cell, name):
         wide = metal.sized(-half).sized(half) & metal
         least = None
         if not wide.is_empty():
+            # Shielding is off because a wide line's own metal edge lies on its wide edge and would hide it.
             pairs = metal.separation_check(wide, round(SEARCH_UM / dbu), False, db.Metrics.Euclidian, None,
-                                           round(run / dbu) + 1, None)
+                                           round(run / dbu) + 1, None, False)
             distances = [pair.distance() * dbu for pair in pairs.each() if pair.distance() > 0]
             least = min(distances) if distances else None
         found.append((space, width, run, least))

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-db = pytest.importorskip("klayout.db")
+import klayout.db as db  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
 import kit_rules  # noqa: E402
@@ -123,3 +123,12 @@ def test_main_reports_a_violation(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "metal1_wide0p3_space_um = 0.200" in printed
     assert "kit_rule_failures = 1" in printed
+
+
+def test_space_between_two_wide_lines(tmp_path):
+    # two 20 um Metal5 plates 1 um apart over a 30 um run
+    metal5 = kit_rules.METALS["Metal5"]
+    path = write(tmp_path, [(metal5, 0, 0, 20, 30), (metal5, 21, 0, 41, 30)])
+    found = spaces(path, "Metal5")
+    assert found[0.39] == pytest.approx(1.0, abs=0.002)
+    assert found[10.0] == pytest.approx(1.0, abs=0.002)
