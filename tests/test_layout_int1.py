@@ -1,5 +1,6 @@
 """Tests of the int1 layout generator"""
 
+import importlib.util
 import os
 import shutil
 import subprocess
@@ -10,8 +11,12 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
-import int1  # noqa: E402
 import kit_rules  # noqa: E402
+
+# Load the generator under its own name, because the int1 bench is also a module called int1.
+_spec = importlib.util.spec_from_file_location("layout_int1", ROOT / "layout" / "int1.py")
+int1 = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(int1)
 
 DECK = """* test deck
 .subckt other A B

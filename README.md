@@ -6,6 +6,7 @@ at 12.8 MHz, aiming at 62 dB SNDR in a 50 kHz band, from a 1.2 V supply (1.08 to
 
 Each of its two gm-C integrators is a degenerated NMOS-pair OTA whose output conductance is cancelled by a
 negative-resistance load (NRL): a current-fed, cross-coupled PMOS cell whose head current is set by a gate voltage Va.
+int1 is a folded cascode with cascoded NMOS sinks, and int2 is still the first cut's telescopic cascode.
 Va comes from a 4-bit rppd ladder on TRIM[3:0] that hangs from the supply and is fed by a copy of the reference
 current, so VDD - Va does not follow the supply. The code is chosen once at 27 C and 1.2 V and held.
 
@@ -65,7 +66,8 @@ The bit-stream mean is m = (V(INP) - V(INN)) / V_FS with V_FS = I_dac1/Gm1, 0.2 
 
 ## Running it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, Yosys, Python 3 with numpy and pytest, and `signoff`, the
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice with its d_cosim library, Yosys, Icarus Verilog, KLayout,
+Python 3 with numpy, pytest and klayout, and `signoff`, the
 sign-off command installed on the design machines. `signoff` is the project's sign-off: only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
@@ -73,6 +75,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 |---|---|
 | `make` | synthesises the sequencer and runs the staircase at the typical corner, printing the three step means and their errors |
 | `make test` | runs the Python tests, then `signoff run` on each configuration in `signoff/` |
+| `make layout` | draws int1 into build/gds/int1.gds and measures its substrate-tie distance and wide-metal spaces |
+| `make layout-png` | redraws doc/int1-layout.png from the GDS |
 | `make loop` | checks the loop coefficients and swings in a discrete-time loop |
 | `bash .ci/run` | installs what the checks use, builds from source and runs `make test` |
 
@@ -86,13 +90,31 @@ gives 83.5 dB SNDR at -6 dBFS in 16384 clocks, with the first-integrator state p
 68 mV (loop check, model).
 
 The trim code is chosen at 27 C and 1.2 V for the process corner. The bench measures int1's leak G_net at all 16
-codes with the outputs forced, fits G_p, g0 and q to G_net = G_p - g0 q^code, and picks the code whose
-r = g0 q^code / G_p is nearest 0.62 without exceeding 0.65. Production applies the same rule to the same 16 leaks;
-how the leak is read from the bit stream is not yet written (see signoff/pending).
+codes with the outputs forced, and G_p once with the NRL heads held off, and picks the code whose
+r = 1 - G_net/G_p is nearest 0.62 without exceeding 0.65. A fit of the head law to the leaks is printed with its
+residual. Production cannot hold the heads off without a test mode, and how the leak is read from the bit stream is
+not yet written (see signoff/pending).
+
+int1's output common mode comes from the lower of an NRL replica and a fold-plus-cascode clamp, and its bias is the
+reference's zero-TC current, so that G_p follows neither supply nor temperature. doc/headroom.md gives the stack and
+its window at 1.08 V.
 
 The sequencer holds the integrators shorted for 12 clocks after its reset is released and synchronised, runs the
-loop for 20 more clocks, then raises READY. Its reset is PD or not (bias_good and supply_good). supply_good watches
-VDD - V(VCM) against the loads' least V_SD and also requires VDD above about 0.95 V.
+loop for 20 more clocks, then raises READY. Its reset is PD or not (bias_good and supply_good). supply_good compares
+int1's common-mode reference with an NMOS-side replica of the room that the sinks and int2's tails need, and also
+requires VDD above about 0.9 to 0.95 V (doc/ref-supply-good.md).
+
+The staircase runs the sequencer's synthesised gate netlist in Icarus through ngspice's d_cosim, while the wake and
+supply benches keep it on transistors (doc/simulation-time.md). Every whole-circuit run uses KLU and a 2 ns largest
+step.
+
+int1 is drawn by layout/int1.py, which reads int1's subcircuit and places the kit's PCells one at a time, with the
+matched pairs in ABBA units and every net routed on its own track (generated, not hand-drawn). The layout is
+compared with int1's schematic less its estimated wire loads. signoff/int1.toml judges its DRC, LVS and the excess
+phase of the extracted int1 alone. In signoff/drytrim.toml int1 is still the schematic with estimated wire loads,
+because its benches probe int1's devices by name and the extracted netlist renumbers them (see signoff/pending).
+
+![int1 layout](doc/int1-layout.png)
 
 Each design failure met so far has a note in doc/failures/, and the review of the plan is in doc/design_review.rst.
 
@@ -105,6 +127,7 @@ Each design failure met so far has a note in doc/failures/, and the review of th
 | benches/ | the benches that signoff runs |
 | drytrim/ | the simulation runner, measurements and trim rule that the benches share |
 | scripts/ | sequencer synthesis, its SPICE netlister, and the loop check |
+| layout/ | the int1 layout generator, its picture, and the kit-rule measurement |
 | signoff/ | the configuration, its locked limits and the list of open items |
-| doc/ | the design review and the notes on design failures |
+| doc/ | the design review, the headroom table, supply_good, simulation time, and the notes on design failures |
 | tests/ | Python tests, planted faults (tests/faults) and the project's own test inputs (tests/cases) |
