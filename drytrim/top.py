@@ -4,10 +4,11 @@ import re
 
 PERIOD = 1 / 12.8e6
 EDGE = 0.2e-9
-# Print every 0.5 ns but let ngspice step up to 2 ns. A largest step of 4 ns, or 2 ns as the print step too,
-# stopped with "Timestep too small" as supply_good switched near 0.6 us.
+# Print every 0.5 ns but let ngspice step up to 1 ns. With the folded int1 and the room-checking supply_good, a
+# largest step of 2 ns stopped with "Timestep too small" on the board supply node at slow and fast, 0.3 to 0.5 us
+# after PD fell.
 TRAN_STEP = 0.5e-9
-TRAN_MAX = 2e-9
+TRAN_MAX = 1e-9
 
 # Every whole-circuit run starts from zero with uic and ramps the supply, because the operating point of the
 # powered-down macro did not converge at slow.
