@@ -20,35 +20,39 @@ current, so VDD - Va does not follow the supply. The code is chosen once at 27 C
 
 ## Results
 
-Every figure below is from the schematic (hand-written cells with estimated wire loads; no layout is drawn yet),
-from the whole `signoff run signoff/drytrim.toml` made before this release of the files, in build/signoff-full.
-A row marked "pending" is unmet and stands in signoff/pending with its reason.
+The block figures below are from the schematic (hand-written cells with estimated wire loads), from a clean-clone
+run of `.ci/run` on the commit that introduced the drawn int1 (its `signoff run signoff/drytrim.toml`, block
+benches only; the whole-circuit benches of that run used a 2 ns largest step, since lowered to 1 ns). The int1-alone
+figures are from the extracted layout, from `signoff run signoff/int1.toml` in the work tree. A row marked
+"pending" is unmet and stands in signoff/pending with its reason.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| int1 DC gain after trim (dB) | >= 40 | 44.8 | 47.7 | 39.2 | pending (fast) |
-| int1 net output conductance (nS) | > 0 | 113.6 | 75.3 | 236.7 | met |
-| int1 net output conductance, 5 mismatch samples (nS) | > 0 | 103 to 116 | | | met |
-| int1 excess phase (deg) | <= 3 | 0.35 | 0.26 | 0.65 | met |
-| int2 net output conductance (nS) | > 0 | 95.4 | 41.4 | 338.3 | met |
-| CMFB phase margin, int1 / int2 (deg) | >= 45 | 62.8 / 59.0 | 65.6 / 61.3 | 61.1 / 59.9 | met |
-| Reference start-up, PD release / 100 us ramp (us) | <= 2 | 0.58 / 0 | 1.17 / 0 | 0.36 / 0 | met |
-| PD falling to READY, PD release / supply ramp (us) | <= 5 | 2.83 / 2.28 | 3.06 / 2.52 | 2.67 / 2.44 | met |
-| READY margin after settling (us) | >= 0 | 2.08 / 2.25 | 1.27 / 1.39 | 1.74 / 2.44 | met |
-| Power-down current, CLK running (uA) | <= 1 | 0.024 | 0.000 | 1.042 | pending (fast) |
-| Active current (mA) | <= 0.75 | 0.168 | | | met |
-| Staircase against ideal (%FS) | <= 2 | 1.10 (5 mismatch samples: up to 3.11, one run stopped) | 3.72 (no row) | 1.71 (no row) | met at tt; samples pending |
-| Staircase against best line (%FS) | <= 1 | 0.02 | 0.02 | 0.06 | met |
+| int1 DC gain after trim (dB) | >= 40 | 64.6 | 66.1 | 57.9 (helper run, below) | met at tt and slow |
+| int1 net output conductance (nS) | > 0 | 12.1 | 9.7 | 26.9 (helper run) | met at tt and slow |
+| int1 excess phase (deg, lag) | <= 3 | 0.249 | 0.153 | 0.370 (helper run) | met at tt and slow |
+| int1 excess phase alone (deg, extracted layout) | <= 3 | 0.104 | 0.0004 | 0.239 | met |
+| int1 least G_net over the 12 crossings (nS) | > 0 | 4.29 | 3.53 | -72.8 (helper run) | pending (fast) |
+| int1 least gain over the crossings (dB) | >= 40 | 56.8 | 57.2 | 49.4 (helper run) | met at tt and slow |
+| int1 least stack margin over the crossings (mV) | >= 25 | 34.6 | 22.5 | -19.4 (helper run) | pending |
+| int1 input-referred noise, 50 kHz (uV, .noise estimate) | <= 28 | 97.0 | 89.2 | 108.4 (helper run) | pending |
+| V_FS = I_dac1/Gm1 (V) | 0.198 to 0.202 at tt | 0.2003 | 0.217 | 0.188 (helper run) | met |
+| CMFB phase margin, int1 / int2 (deg) | >= 45 | 45.8 / 58.1 | 53.9 / 60.2 | 47.2 / 57.2 | met |
+| DAC boost loops / reference loop margin (deg) | >= 45 | 89.4, 73.7 / 89.5 | 88.5, 73.6 / 89.6 | 89.6, 73.7 / 89.8 | met |
+| Reference start-up, PD release / ramp from 1.08 V (us) | <= 2 | 0.68 / 0 | 1.27 / 0 | 0.35 / 0 | met |
+| supply_good threshold on VCM, rising (V) | | 0.483 | 0.528 | 0.500 | |
+| Power-down current, CLK running (uA) | <= 1 | 0.039 | | | tt only in that run |
+| Active current (mA) | <= 0.75 | 0.175 | | | met |
+| DAC edge spread over 0.1 to 100 mV (ns) | floor >= 67.9 dB | 0.60 (54.3 dB) | 1.64 (45.6 dB) | | pending |
 | SNDR at -6 dBFS (dB, model) | >= 62 | | | | pending (model not built) |
 
-Further figures of the same run: trim code 4 (tt), 3 (slow) and 6 (fast); V_FS = I_dac1/Gm1 of 0.208 V (tt),
-0.233 V (slow) and 0.188 V (fast); int1's output common mode V(VCM) of 0.74 V, 0.60 V and 0.85 V. READY stays
-low with VDD held at 0.8 V at every corner. At ff, 105 C and 1.08 V READY never rises, because V(VCM) sits
-0.23 V below the supply and supply_good waits for 0.31 V (pending). The project's own rows that hold the 27 C code
-over -40 and 105 C at 1.08 and 1.32 V are unmet (see signoff/pending).
-
-A staircase run at slow takes about 24 minutes on one thread, over the 14 minutes budgeted, because the whole
-circuit needs ngspice's largest step held at 0.5 ns (see the design failure note on the supply decoupling).
+The int1 figures at fast marked "helper run" come from `signoff sim signoff/drytrim.toml int1 --corner fast
+--samples 0` on the folded int1 with a 3 pF common-mode load (since doubled for the CMFB margin), because in the
+clean-clone run the int1 bench at fast ran into its 30-minute limit under the load of the other benches. Trim codes
+are 6 (tt), 7 (slow) and 5 (fast). The whole-circuit rows (wake, supply, staircase) are listed in signoff/pending
+where the last run missed them. The drawn int1 passes `signoff run signoff/int1.toml` (SIGNOFF PASS: zero DRC
+errors, LVS match, its planted layout fault caught), with a substrate-tie distance of 7.40 um and a least space of
+0.53 um beside wide Metal1 (layout/kit_rules.py).
 
 ## Ports
 
