@@ -28,15 +28,15 @@ figures are from the extracted layout, from `signoff run signoff/int1.toml` in t
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| int1 DC gain after trim (dB) | >= 40 | 64.6 | 66.1 | 57.9 (helper run, below) | met at tt and slow |
-| int1 net output conductance (nS) | > 0 | 12.1 | 9.7 | 26.9 (helper run) | met at tt and slow |
-| int1 excess phase (deg, lag) | <= 3 | 0.249 | 0.153 | 0.370 (helper run) | met at tt and slow |
+| int1 DC gain after trim (dB) | >= 40 | 64.6 | 66.1 | 57.9 (single run, below) | met at tt and slow |
+| int1 net output conductance (nS) | > 0 | 12.1 | 9.7 | 26.9 (single run) | met at tt and slow |
+| int1 excess phase (deg, lag) | <= 3 | 0.249 | 0.153 | 0.370 (single run) | met at tt and slow |
 | int1 excess phase alone (deg, extracted layout) | <= 3 | 0.104 | 0.0004 | 0.239 | met |
-| int1 least G_net over the 12 crossings (nS) | > 0 | 4.29 | 3.53 | -72.8 (helper run) | pending (fast) |
-| int1 least gain over the crossings (dB) | >= 40 | 56.8 | 57.2 | 49.4 (helper run) | met at tt and slow |
-| int1 least stack margin over the crossings (mV) | >= 25 | 34.6 | 22.5 | -19.4 (helper run) | pending |
-| int1 input-referred noise, 50 kHz (uV, .noise estimate) | <= 28 | 97.0 | 89.2 | 108.4 (helper run) | pending |
-| V_FS = I_dac1/Gm1 (V) | 0.198 to 0.202 at tt | 0.2003 | 0.217 | 0.188 (helper run) | met |
+| int1 least G_net over the 12 crossings (nS) | > 0 | 4.29 | 3.53 | -72.8 (single run) | pending (fast) |
+| int1 least gain over the crossings (dB) | >= 40 | 56.8 | 57.2 | 49.4 (single run) | met at tt and slow |
+| int1 least stack margin over the crossings (mV) | >= 25 | 34.6 | 22.5 | -19.4 (single run) | pending |
+| int1 input-referred noise, 50 kHz (uV, .noise estimate) | <= 28 | 97.0 | 89.2 | 108.4 (single run) | pending |
+| V_FS = I_dac1/Gm1 (V) | 0.198 to 0.202 at tt | 0.2003 | 0.217 | 0.188 (single run) | met |
 | CMFB phase margin, int1 / int2 (deg) | >= 45 | 45.8 / 58.1 | 53.9 / 60.2 | 47.2 / 57.2 | met |
 | DAC boost loops / reference loop margin (deg) | >= 45 | 89.4, 73.7 / 89.5 | 88.5, 73.6 / 89.6 | 89.6, 73.7 / 89.8 | met |
 | Reference start-up, PD release / ramp from 1.08 V (us) | <= 2 | 0.68 / 0 | 1.27 / 0 | 0.35 / 0 | met |
@@ -46,7 +46,7 @@ figures are from the extracted layout, from `signoff run signoff/int1.toml` in t
 | DAC edge spread over 0.1 to 100 mV (ns) | floor >= 67.9 dB | 0.60 (54.3 dB) | 1.64 (45.6 dB) | | pending |
 | SNDR at -6 dBFS (dB, model) | >= 62 | | | | pending (model not built) |
 
-The int1 figures at fast marked "helper run" come from `signoff sim signoff/drytrim.toml int1 --corner fast
+The int1 figures at fast marked "single run" come from `signoff sim signoff/drytrim.toml int1 --corner fast
 --samples 0` on the folded int1 with a 3 pF common-mode load (since doubled for the CMFB margin), because in the
 clean-clone run the int1 bench at fast ran into its 30-minute limit under the load of the other benches. Trim codes
 are 6 (tt), 7 (slow) and 5 (fast). The whole-circuit rows (wake, supply, staircase) are listed in signoff/pending
