@@ -56,8 +56,11 @@ def deck(temp, held):
     if held:
         outputs = "\n".join(f"V{node} {node} 0 {level}" for node in ("o1p", "o1n", "o2p", "o2n"))
     else:
+        # The inductor shorts each output to its level at DC, so the operating point is known there: the
+        # nodeset gives it, as the Newton start with a 1e9 H branch fails at tt.
         outputs = "\n".join(f"V{node} {node}h 0 {level}\nL{node} {node}h {node} 1e9\n"
-                            f"C{node} {node} 0 {OUTPUT_CAP:g}\nR{node} {node} 0 {OUTPUT_RES:g}"
+                            f"C{node} {node} 0 {OUTPUT_CAP:g}\nR{node} {node} 0 {OUTPUT_RES:g}\n"
+                            f".nodeset v({node})={level}"
                             for node in ("o1p", "o1n", "o2p", "o2n"))
     return f"""VDD vdd 0 {{vdd}}
 VPD pd 0 0

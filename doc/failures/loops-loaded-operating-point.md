@@ -1,0 +1,12 @@
+# Operating point of the loaded loop deck
+
+In the loops bench, the case with the DAC outputs loaded holds each output's DC level through a 1e9 H inductor
+from a source at int1's common mode. At tt the operating point of that deck failed: every node of the reference
+went to NaN in the Newton start, gmin stepping failed and source stepping gave no solution, while slow and fast
+converged. The same deck with 1e6 to 1e8 H failed in the transient operating point instead, and with 1e3 H it
+converged, but then the inductor loads the output below a few kHz.
+
+Fix: the inductor shorts each output to its level at DC, so that level is the output's operating point; a
+`.nodeset` at that level now starts Newton there. The boost and reference loop margins at tt, slow and fast
+(89.4 / 88.5 / 89.6 deg, 73.7 / 73.6 / 73.7 deg, 89.6 / 89.6 / 89.8 deg, single `signoff sim` runs of the loops
+bench on the schematic) are those of the held case within 0.1 deg.
