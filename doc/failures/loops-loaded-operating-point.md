@@ -7,6 +7,7 @@ converged. The same deck with 1e6 to 1e8 H failed in the transient operating poi
 converged, but then the inductor loads the output below a few kHz.
 
 Fix: the inductor shorts each output to its level at DC, so that level is the output's operating point; a
-`.nodeset` at that level now starts Newton there. The boost and reference loop margins at tt, slow and fast
-(89.4 / 88.5 / 89.6 deg, 73.7 / 73.6 / 73.7 deg, 89.6 / 89.6 / 89.8 deg, single `signoff sim` runs of the loops
-bench on the schematic) are those of the held case within 0.1 deg.
+`.nodeset` at that level now starts Newton there. With it the bench runs at tt, slow and fast (single
+`signoff sim` runs of the loops bench on the schematic): the least margins are 89.4 / 88.5 / 89.6 deg (boost1),
+73.7 / 73.6 / 73.7 deg (boost2) and 89.6 / 89.6 / 89.8 deg (reference loop, held outputs only); at fast the
+loaded boost margins are within 0.4 deg of the held ones.
