@@ -48,8 +48,11 @@ def point(name, head, vdd, code, stage="1", margins=True):
     """Gm, the forced output sweep and, with the peaks forced, the least margin of every stacked device."""
     source = f"VOD{stage}"
     devices = STACKED[stage]
+    # Gm from the stage's own input: VIP for int1, and for int2 the forced x1 (VOD1), since int1's output
+    # current goes into VOD1 and leaves x1 still while VIP moves
+    drive, centre = ("VIP", 0.7) if stage == "1" else ("VOD1", 0.0)
     lines = [".control", trim.set_code(code, vdd),
-             "dc VIP 0.699 0.701 0.001", f"wrdata {name}_gm.txt i({source})",
+             f"dc {drive} {centre - 0.001:g} {centre + 0.001:g} 0.001", f"wrdata {name}_gm.txt i({source})",
              f"dc {source} {-SWEEP} {SWEEP} 0.01", f"wrdata {name}_sweep.txt i({source})",
              "op", "let vcm_level=v(vcm)", "let supply=-i(VDD)", "print vcm_level supply"]
     names = []
@@ -66,7 +69,7 @@ def point(name, head, vdd, code, stage="1", margins=True):
     text = sim.run(name, trim.circuit(vdd) + "\n".join(lines), head=head)
     folder = sim.workdir()
     vin, (short,) = sim.table(folder / f"{name}_gm.txt", 1)
-    gm = float(np.polyfit(np.asarray(vin) - 0.7, short, 1)[0])
+    gm = float(np.polyfit(np.asarray(vin) - centre, short, 1)[0])
     vod, (current,) = sim.table(folder / f"{name}_sweep.txt", 1)
     found = sim.values(text, ["vcm_level", "supply"] + names)
     worst = None

@@ -48,6 +48,18 @@ search included, on one thread of an eight-core machine that the other work load
 | cmp | slow | | 2.3 min | |
 | stair, tt and five samples in parallel | tt | gate netlist in Icarus | 13.2 min | |
 
+Later single runs, with a largest step of 1 ns and four such runs at a time on the eight cores (`signoff sim
+signoff/drytrim.toml BENCH --corner CORNER`, mismatch samples included where the bench has any):
+
+| Bench | Corner | Run time | Time-out set |
+|---|---|---|---|
+| int1, nominal and five samples in parallel | fast | 48.8 min | 100 min |
+| int2, nominal and its samples in parallel | tt | 34.5 min | 70 min |
+| wake | fast at 1.08 V | 31.9 min | 65 min |
+| wake | fast | 28.2 min, then 15.7 min with XMR resized | 65 min |
+| cmfb | tt | 6.4 min | 30 min |
+| loops | tt | 0.7 min | 2 min |
+
 ## Staircase against the transistor sequencer
 
 The staircase at tt was run once with each sequencer (schematic, `signoff sim signoff/drytrim.toml stair --corner
