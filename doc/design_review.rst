@@ -158,8 +158,8 @@ Second review
        There the loads' V_SD, and so G_p, move with the supply against the temperature drift of r.
      - high
      - The int1 and int2 benches hold the code over the four temperature and supply extremes of each process.
-     - own rows own_int1_gnet_cross, own_int1_gain_cross and own_int2_gnet_cross, which the schematic does not yet meet
-       at fast (and own_int1_gain_cross nowhere); listed in signoff/pending
+     - own rows own_int1_gnet_cross, own_int1_gain_cross and own_int2_gnet_cross, met on the schematic at tt, slow
+       and fast; own_int1_r_cross_high (0.856 at slow, -40 C, 1.32 V) is listed in signoff/pending
    * - R2
      - Production reads a leak averaged over the x1 swing, which the weakened NRL makes look smaller, while the rule
        was set from the leak at balance. The code chosen in production can then give r above 1 when cold.
@@ -172,13 +172,14 @@ Second review
        G_net negative when cold, and no run samples int2's mismatch there.
      - high
      - int2 mismatch samples with int1's code at -40 C and 1.32 V.
-     - own row own_int2_gnet_cold_mismatch, which one of five samples misses (-0.70 nS); listed in signoff/pending
+     - own row own_int2_gnet_cold_mismatch, met in all five samples at tt (least 22.2 nS)
    * - R4
      - At ff, 105 C and 1.08 V the loads get about 0.34 V, and supply_good may keep READY low at a legal supply.
      - medium
      - Headroom is budgeted at that crossing too, and wake runs there.
      - own row own_wake_fast_low_supply (wake at the fast corner with VDD at 1.08 V), where READY never rises on the
-       schematic; listed in signoff/pending
+       schematic, because int1's VCM (0.484 V) is under supply_good's trip (0.500 V) while the NRL cross pair is
+       19.6 mV short of its room there; listed in signoff/pending
 
 Review of the first cut and of the folded plan
 ----------------------------------------------
@@ -231,9 +232,10 @@ give the state after the integrators were folded. Figures are from the schematic
    * - DR27
      - The staircase under mismatch reaches 3.11 %FS, V_FS is 0.208 V, and sample 4 stops with "Timestep too small".
      - high
-     - V_FS of int1 is 0.2006 V at tt. The sequencer's gate decap is a PMOS, with which every sample runs. The
-       offset is not yet brought to 1.4 mV sigma.
-     - stair at tt with five mismatch samples (staircase_ideal_mismatch); listed in signoff/pending while it misses
+     - V_FS of int1 is 0.2003 V at tt. The sequencer's gate decap is a PMOS, with which every sample runs. int1's
+       CMFB pair now balances with the outputs at VCM, and the worst sample's step error is 0.79 %FS. The offset is
+       not yet brought to 1.4 mV sigma.
+     - stair at tt with five mismatch samples (staircase_ideal_mismatch), met
    * - DR28
      - excess_phase_deg was the leak, printed as a lag by abs().
      - high

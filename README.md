@@ -20,39 +20,46 @@ current, so VDD - Va does not follow the supply. The code is chosen once at 27 C
 
 ## Results
 
-The block figures below are from the schematic (hand-written cells with estimated wire loads), from a clean-clone
-run of `.ci/run` on the commit that introduced the drawn int1 (its `signoff run signoff/drytrim.toml`, block
-benches only; the whole-circuit benches of that run used a 2 ns largest step, since lowered to 1 ns). The int1-alone
-figures are from the extracted layout, from `signoff run signoff/int1.toml` in the work tree. A row marked
-"pending" is unmet and stands in signoff/pending with its reason.
+Unless a row says otherwise, the figures below are from the schematic (hand-written cells with estimated wire
+loads), from one clean-clone run of `.ci/run` (its `signoff run signoff/drytrim.toml`, 83 minutes on eight cores)
+on the commit that balanced int1's CMFB pair. In that run the int1 and int2 benches stopped at slow, where an
+operating point with the input balanced did not converge; the slow figures of those two benches marked "single
+run" are from `signoff sim signoff/drytrim.toml int1 --corner slow --samples 0` (and the same for int2) on the
+commit that mended it. The int1-alone figures are from the extracted layout, from `signoff run
+signoff/int1.toml` in the work tree. A row marked "pending" is unmet and stands in signoff/pending with its reason.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| int1 DC gain after trim (dB) | >= 40 | 64.6 | 66.1 | 57.9 (single run, below) | met at tt and slow |
-| int1 net output conductance (nS) | > 0 | 12.1 | 9.7 | 26.9 (single run) | met at tt and slow |
-| int1 excess phase (deg, lag) | <= 3 | 0.249 | 0.153 | 0.370 (single run) | met at tt and slow |
-| int1 excess phase alone (deg, extracted layout) | <= 3 | 0.104 | 0.0004 | 0.239 | met |
-| int1 least G_net over the 12 crossings (nS) | > 0 | 4.29 | 3.53 | -72.8 (single run) | pending (fast) |
-| int1 least gain over the crossings (dB) | >= 40 | 56.8 | 57.2 | 49.4 (single run) | met at tt and slow |
-| int1 least stack margin over the crossings (mV) | >= 25 | 34.6 | 22.5 | -19.4 (single run) | pending |
-| int1 input-referred noise, 50 kHz (uV, .noise estimate) | <= 28 | 97.0 | 89.2 | 108.4 (single run) | pending |
-| V_FS = I_dac1/Gm1 (V) | 0.198 to 0.202 at tt | 0.2003 | 0.217 | 0.188 (single run) | met |
-| CMFB phase margin, int1 / int2 (deg) | >= 45 | 45.8 / 58.1 | 53.9 / 60.2 | 47.2 / 57.2 | met |
-| DAC boost loops / reference loop margin (deg) | >= 45 | 89.4, 73.7 / 89.5 | 88.5, 73.6 / 89.6 | 89.6, 73.7 / 89.8 | met |
+| int1 DC gain after trim (dB) | >= 40 | 64.9 | 66.3 (single run) | 58.1 | met |
+| int1 net output conductance (nS) | > 0 | 11.7 | 9.42 (single run) | 26.3 | met |
+| int1 excess phase (deg, lag) | <= 3 | 0.248 | 0.153 (single run) | 0.369 | met |
+| int1 excess phase alone (deg, extracted layout) | <= 3 | 0.103 | 0.00002 | 0.238 | met |
+| int1 least G_net over the 12 crossings (nS) | > 0 | 3.89 | 3.28 (single run) | 5.08 | met |
+| int1 least gain over the crossings (dB) | >= 40 | 56.9 | 57.3 (single run) | 55.1 | met |
+| int1 r over the crossings | 0.3 to 0.85 | 0.418 to 0.840 | 0.437 to 0.856 (single run) | 0.362 to 0.796 | pending (slow) |
+| int1 least stack margin over the crossings (mV) | >= 25 | 15.6 | 6.1 (single run) | -19.6 | pending |
+| int1 input-referred noise, 50 kHz (uV, .noise estimate) | <= 28 | 97.0 | 89.2 (single run) | 107.7 | pending |
+| int1 largest code step in r (%) | <= 10 | 8.95 | 8.75 (single run) | 20.5 | pending (fast) |
+| V_FS = I_dac1/Gm1 (V) | 0.198 to 0.202 at tt | 0.2003 | 0.217 (single run) | 0.187 | met |
+| int2 least gain over the crossings (dB) | >= 30 | 48.3 | 45.1 (single run) | 46.6 | met |
+| int2 largest r2 over the crossings | <= 0.6 | 0.847 | 0.874 (single run) | 0.800 | pending (int2 not folded) |
+| CMFB phase margin, int1 / int2 (deg) | >= 45 | 47.9 / 58.1 | 54.7 / 62.4 | 49.5 / 57.1 | met |
+| DAC boost loops / reference loop margin (deg) | >= 45 | 89.4, 73.7 / 89.6 | 88.5, 73.6 / 89.6 | 89.6, 73.7 / 89.8 | met |
 | Reference start-up, PD release / ramp from 1.08 V (us) | <= 2 | 0.68 / 0 | 1.27 / 0 | 0.35 / 0 | met |
 | supply_good threshold on VCM, rising (V) | | 0.483 | 0.528 | 0.500 | |
-| Power-down current, CLK running (uA) | <= 1 | 0.039 | | | tt only in that run |
-| Active current (mA) | <= 0.75 | 0.175 | | | met |
-| DAC edge spread over 0.1 to 100 mV (ns) | floor >= 67.9 dB | 0.60 (54.3 dB) | 1.64 (45.6 dB) | | pending |
+| PD falling to READY, release / supply ramp (us) | <= 5 | 2.75 / 2.20 | 2.91 / 2.91 | 2.67 / 2.28 | met |
+| States settled before READY, release / ramp (us of margin) | >= 0 | 0.66 / -0.64 | 1.27 / 0.19 | 1.43 / 2.24 | pending (tt ramp) |
+| PD falling to READY at ff, 105 C, 1.08 V (us) | <= 5 | | | never | pending |
+| Power-down current, CLK running (uA) | <= 1 | 0.039 | 0.005 | 0.566 | met |
+| Active current (mA) | <= 0.75 | 0.175 | 0.158 | 0.204 | met (stated at tt) |
+| Staircase against ideal (%FS), nominal / worst of five mismatch samples | <= 2 | 0.18 / 0.79 | 2.20 | | met (stated at tt) |
+| DAC edge error floor over 0.1 to 100 mV (dB) | >= 67.9 | 54.3 | 45.6 | 57.6 | pending |
 | SNDR at -6 dBFS (dB, model) | >= 62 | | | | pending (model not built) |
 
-The int1 figures at fast marked "single run" come from `signoff sim signoff/drytrim.toml int1 --corner fast
---samples 0` on the folded int1 with a 3 pF common-mode load (since doubled for the CMFB margin), because in the
-clean-clone run the int1 bench at fast ran into its 30-minute limit under the load of the other benches. Trim codes
-are 6 (tt), 7 (slow) and 5 (fast). The whole-circuit rows (wake, supply, staircase) are listed in signoff/pending
-where the last run missed them. The drawn int1 passes `signoff run signoff/int1.toml` (SIGNOFF PASS: zero DRC
-errors, LVS match, its planted layout fault caught), with a substrate-tie distance of 7.40 um and a least space of
-0.53 um beside wide Metal1 (layout/kit_rules.py).
+Trim codes are 6 (tt), 7 (slow) and 5 (fast). The drawn int1 passes `signoff run signoff/int1.toml` (SIGNOFF PASS:
+zero DRC errors, LVS match, its planted layout fault caught), with a substrate-tie distance of 7.40 um and a least
+space of 0.53 um beside wide Metal1 (layout/kit_rules.py). The whole-circuit signoff run still simulates int1's
+schematic; no figure of signoff/drytrim.toml comes from the extracted layout yet.
 
 ## Ports
 
