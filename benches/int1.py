@@ -17,10 +17,11 @@ STEP_TOP = (0.75, 0.65)
 EXTREMES = [(-40, 1.08), (-40, 1.32), (105, 1.08), (105, 1.32)]
 OFFSET_GUARD_MV = 20.0
 BAND = (1.0, 50e3)
-# For the decks whose operating point has the input balanced: at slow, -40 C, 1.08 V the operating point fails
-# there (gmin and source stepping included) and converges with 1e-14 S from every node to ground, a millionth of
-# the least G_net that the bench reads. KLU converges too, but ngspice's .noise does not run with KLU.
-SOLVER = ".option rshunt=1e14\n"
+# For the phase and noise decks, whose operating point has the input balanced: at slow, -40 C, 1.08 V that point
+# fails (gmin and source stepping included) and converges with 1e-14 S from every node to ground, about a
+# millionth of the least G_net that the bench reads. KLU also converged on the phase deck, but ngspice's .noise
+# does not run with KLU.
+BALANCED_SHUNT = ".option rshunt=1e14\n"
 
 # Stacked devices whose V_DS - V_DSAT is held at the signal peaks, by cell
 STACKED = {
@@ -168,7 +169,7 @@ def phase_and_dac(head, vdd, code):
                "alter VOD1 ac=0",
                f"alter VD dc={vdd}", "alter VDB dc=0", "op", "let dac_high=i(VOD1)", "print dac_high",
                "alter VD dc=0", f"alter VDB dc={vdd}", "op", "let dac_low=i(VOD1)", "print dac_low", ".endc"]
-    text = sim.run("int1_phase", SOLVER + trim.circuit(vdd) + "\n".join(control), head=head)
+    text = sim.run("int1_phase", BALANCED_SHUNT + trim.circuit(vdd) + "\n".join(control), head=head)
     folder = sim.workdir()
     freq, (gre, gim) = sim.table(folder / "int1_gmac.txt", 2)
     _, (yre, yim) = sim.table(folder / "int1_yac.txt", 2)
@@ -184,7 +185,7 @@ def noise(head, vdd, code):
     control = ["HNOISE nsense 0 VOD1 1", "RNOISE nsense 0 1g", ".control", trim.set_code(code, vdd),
                "alter VIN ac=0", "alter VIP ac=1", f"noise v(nsense) VIP dec 20 {BAND[0]} {2 * BAND[1]}",
                "setplot noise1", "wrdata int1_noise.txt inoise_spectrum", ".endc"]
-    sim.run("int1_noise", SOLVER + trim.circuit(vdd) + "\n".join(control), head=head)
+    sim.run("int1_noise", BALANCED_SHUNT + trim.circuit(vdd) + "\n".join(control), head=head)
     freq, (density,) = sim.table(sim.workdir() / "int1_noise.txt", 1)
     return noise_split(freq, density)
 

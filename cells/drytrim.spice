@@ -3,19 +3,19 @@
 .subckt drytrim VDD VSS INP INN CLK PD TRIM0 TRIM1 TRIM2 TRIM3 DOUT READY
 
 * always-on power-down buffers
-XPDI pd_n PD VDD VSS sg13g2_inv_1
+XPDI pd_n PD VDD VSS sg13g2_inv_1 ; smallest drive: three gate loads (XPDB and the two output clamps)
 XPDB pd_a pd_n VDD VSS sg13g2_inv_2 ; drives six PD gates and the header
 
 * clock gate, first cell on CLK
 * Held low in power-down so that no gate behind it toggles, and inverted otherwise, so the comparator
 * samples on the rising edge of CLK and DOUT is retimed on the falling edge.
-XCKG clk_n CLK pd_a VDD VSS sg13g2_nor2_1
+XCKG clk_n CLK pd_a VDD VSS sg13g2_nor2_1 ; smallest drive: the sequencer's clock net is its only load
 
 * comparator clock enable, always on
 * The comparator precharges while the integrators are shorted and in power-down, so it never resolves the
 * exactly balanced input of a shorted integrator. run changes only while CLK is low, so the gate cannot glitch.
-XRUN run int_reset_s pd_a VDD VSS sg13g2_nor2_1
-XCKC clk_cmp_n CLK run VDD VSS sg13g2_nand2_1
+XRUN run int_reset_s pd_a VDD VSS sg13g2_nor2_1 ; smallest drive: one gate load, and run moves only while CLK is low
+XCKC clk_cmp_n CLK run VDD VSS sg13g2_nand2_1 ; smallest drive: the comparator's clock input is its only load
 
 * sequencer supply header
 XMH vdd_seq pd_a VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4 as=1.2e-12 ad=1.2e-12 ps=10.4u pd=10.4u ; long L for low leakage at ff 105 C, about 1.2 kohm on
@@ -27,8 +27,8 @@ XSEQ clk_n pd_a bias_good supply_good q int_reset_s ready_s dout_s vdd_seq VSS d
 * always-on output clamps
 * An input from the switched domain floats in power-down. With pd_n low the NAND stage has no path
 * through its series NMOS, so the floating input draws no current.
-XDOG DOUT dout_s pd_n VDD VSS sg13g2_and2_1
-XRDG READY ready_s pd_n VDD VSS sg13g2_and2_1
+XDOG DOUT dout_s pd_n VDD VSS sg13g2_and2_1 ; smallest drive: the bit stream changes at most once a 78 ns clock, and no pin load is specified
+XRDG READY ready_s pd_n VDD VSS sg13g2_and2_1 ; as XDOG
 XRST int_reset int_reset_s pd_a VDD VSS sg13g2_or2_1 ; integrators stay shorted in power-down
 
 * analog core

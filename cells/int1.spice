@@ -72,7 +72,7 @@ XMCL VSS GC VCM VCM sg13_lv_pmos w=20u l=1u ng=4 as=4.5p ad=4.5p ps=31.8u pd=31.
 * CMFB
 XMSP VDD OUTP CT VSS sg13_lv_nmos w=20u l=2u ng=4 as=4.5p ad=4.5p ps=31.8u pd=31.8u ; sense, gate only on the output
 XMSN VDD OUTN CT VSS sg13_lv_nmos w=20u l=2u ng=4 as=4.5p ad=4.5p ps=31.8u pd=31.8u ; as MSP
-XMR PC VCM CT VSS sg13_lv_nmos w=25u l=2u ng=5 as=5.25p ad=5.25p ps=37.1u pd=37.1u ; reference side, five sense units against eight: the fold share needs about 30% of the CMFB tail, so the pair balances with the output common mode at VCM
+XMR PC VCM CT VSS sg13_lv_nmos w=25u l=2u ng=5 as=5.25p ad=5.25p ps=37.1u pd=37.1u ; reference side, five sense units against eight: the fold share needs about 30% of the CMFB tail, so the pair balances with the output common mode near VCM (-8 to +15 mV over the crossings)
 XMPC PC PC SPC VDD sg13_lv_pmos w=20u l=2u ng=4 as=4.5p ad=4.5p ps=31.8u pd=31.8u ; CMFB diode, four G units; 2 um keeps the PC pole well above the loop's unity gain
 XRPC VDD SPC VSS rppd w=2u l=123u b=0 ; 16 kohm
 

@@ -48,8 +48,8 @@ search included, on one thread of an eight-core machine that the other work load
 | cmp | slow | | 2.3 min | |
 | stair, tt and five samples in parallel | tt | gate netlist in Icarus | 13.2 min | |
 
-Later single runs, with a largest step of 1 ns and four such runs at a time on the eight cores (`signoff sim
-signoff/drytrim.toml BENCH --corner CORNER`, mismatch samples included where the bench has any):
+Later single runs on the schematic, with a largest step of 1 ns and up to four such runs at a time on the eight
+cores (`signoff sim signoff/drytrim.toml BENCH --corner CORNER`, mismatch samples included where the bench has any):
 
 | Bench | Corner | Run time | Time-out set |
 |---|---|---|---|

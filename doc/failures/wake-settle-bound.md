@@ -14,3 +14,10 @@ The bound is now the larger peak of the last 2 us of both cases, plus 10%. The s
 settling margins of 1.09 us (PD release) and 1.18 us (supply ramp), against 1.27 and 1.39 us with the 0.15 V
 bound in the first cut's whole run. The figures are from the schematic, `signoff sim signoff/drytrim.toml wake --corner slow --samples 0`, the
 second pair taken again from that run's saved waveforms with the revised bench.
+
+Still open: in the clean-clone CI run of commit afd76b8 (schematic), the ramp case at tt was judged settled
+2.845 us after the ramp ended, 0.64 us after READY (margin -0.64 us). The last state out of bounds was x2, which
+reached 40.2 mV against a bound of 39.9 mV (1.1 times 36.3 mV, the larger x2 peak of the last 2 us of both cases);
+x1, the common mode and the bias were inside theirs from 0.69 us on. The loop is running by then, so this is the
+bound again: x2's running swing moves by more than 10% between the windows. No fix is made yet, and the bound
+is not widened; wake_settled stays in signoff/pending.
