@@ -10,10 +10,11 @@ together (eight units). The fold share (XMG1, XMG2) needs about 6 uA, which the 
 about 30% of the 10 uA tail. A pair of equal sides only splits 30/70 with its inputs apart, so the outputs sat above
 VCM by what that split needs: 6 to 37 mV over the 27 crossings of process, -40/27/105 C and 1.08/1.2/1.32 V.
 
-Fix: XMR is five sense units (25u/2u). The currents in the loop do not change, since the fold share fixes them, so
-the CMFB's gain and phase do not move by more than XMR's smaller drain capacitance; only the input difference at
-which the pair gives that split does. Operating points of the same deck at the 27 crossings (code 6) gave the
-offset for four widths of XMR:
+Fix: XMR is five sense units (25u/2u). The currents in the loop stay as they were, since the fold share fixes them;
+what moves is the input difference at which the pair gives that split. The CMFB margin moved from 45.8 to 47.9 deg
+at tt (cmfb bench, schematic: the clean-clone CI run of commit 566818c before, `signoff sim signoff/drytrim.toml cmfb
+--corner tt` after). Operating points of the same deck at the 27 crossings (code 6; plain ngspice runs of
+the int1 bench's circuit on the schematic, outside signoff) gave the offset for four widths of XMR:
 
 | XMR | least (mV) | at tt, 27 C, 1.2 V (mV) | most (mV) |
 |---|---|---|---|

@@ -10,4 +10,5 @@ operating point is the same balanced point, failed in the same way.
 Fix: the bench reads VCM and the supply current from a one-point DC sweep at 0.7 V, and the phase and noise decks
 add `.option rshunt=1e14` (1e-14 S from every node to ground, about a millionth of the least G_net). KLU also
 converged on the phase deck, but ngspice's .noise does not run with KLU. With both, int1 and int2 run at slow, and
-single runs of int1 at tt and fast and of int2 at fast print the same row figures as before the change.
+single runs of int1 at tt and fast and of int2 at fast (`signoff sim ... --samples 0`, schematic) print the same
+row figures as the clean-clone CI run of commit afd76b8.
