@@ -88,7 +88,7 @@ def measure(cell, instance, head, vdd, code):
                f"alter v.{probe}.vloop acmag=0", f"alter i.{probe}.iloop acmag=1", "ac dec 40 100 1g",
                f"wrdata cmfb{instance}_i.txt real(i(v.{probe}.vloop)) imag(i(v.{probe}.vloop))",
                f"alter i.{probe}.iloop acmag=0", ".endc"]
-    sim.run(f"cmfb{instance}", trim.circuit(vdd) + "\n".join(control), head=head)
+    sim.run(f"cmfb{instance}", trim.guess(head, vdd, code) + trim.circuit(vdd) + "\n".join(control), head=head)
     folder = sim.workdir()
     freq, (drive_re, drive_im, load_re, load_im) = sim.table(folder / f"cmfb{instance}_v.txt", 4)
     _, (probe_re, probe_im) = sim.table(folder / f"cmfb{instance}_i.txt", 2)

@@ -73,7 +73,7 @@ def point(name, head, vdd, code, stage="1", margins=True):
                     names.append(f"m_{device}_{case}")
                     lines += [f"let m_{device}_{case}=abs({node}[vds])-abs({node}[vdss])", f"print m_{device}_{case}"]
     lines.append(".endc")
-    text = sim.run(name, trim.circuit(vdd) + "\n".join(lines), head=head)
+    text = sim.run(name, trim.guess(head, vdd, code) + trim.circuit(vdd) + "\n".join(lines), head=head)
     folder = sim.workdir()
     vin, (short,) = sim.table(folder / f"{name}_gm.txt", 1)
     gm = float(np.polyfit(np.asarray(vin) - centre, short, 1)[0])
@@ -169,7 +169,8 @@ def phase_and_dac(head, vdd, code):
                "alter VOD1 ac=0",
                f"alter VD dc={vdd}", "alter VDB dc=0", "op", "let dac_high=i(VOD1)", "print dac_high",
                "alter VD dc=0", f"alter VDB dc={vdd}", "op", "let dac_low=i(VOD1)", "print dac_low", ".endc"]
-    text = sim.run("int1_phase", BALANCED_SHUNT + trim.circuit(vdd) + "\n".join(control), head=head)
+    text = sim.run("int1_phase", BALANCED_SHUNT + trim.guess(head, vdd, code) + trim.circuit(vdd) + "\n".join(control),
+                   head=head)
     folder = sim.workdir()
     freq, (gre, gim) = sim.table(folder / "int1_gmac.txt", 2)
     _, (yre, yim) = sim.table(folder / "int1_yac.txt", 2)
@@ -185,7 +186,8 @@ def noise(head, vdd, code):
     control = ["HNOISE nsense 0 VOD1 1", "RNOISE nsense 0 1g", ".control", trim.set_code(code, vdd),
                "alter VIN ac=0", "alter VIP ac=1", f"noise v(nsense) VIP dec 20 {BAND[0]} {2 * BAND[1]}",
                "setplot noise1", "wrdata int1_noise.txt inoise_spectrum", ".endc"]
-    sim.run("int1_noise", BALANCED_SHUNT + trim.circuit(vdd) + "\n".join(control), head=head)
+    sim.run("int1_noise", BALANCED_SHUNT + trim.guess(head, vdd, code) + trim.circuit(vdd) + "\n".join(control),
+            head=head)
     freq, (density,) = sim.table(sim.workdir() / "int1_noise.txt", 1)
     return noise_split(freq, density)
 

@@ -13,6 +13,10 @@ CEILING = 0.65
 CODES = 16
 
 
+# A printed node voltage: a plain or hierarchical node name, no branch current and no internal node
+NODE = re.compile(r"^\s*([a-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.I | re.M)
+
+
 class TrimError(RuntimeError):
     pass
 
@@ -186,6 +190,46 @@ VOD2 x2p x2n 0
 """
 
 
+# Nodes that a source of the test circuit drives: a nodeset on them would fight the source.
+DRIVEN = {"vdd", "pd", "rst", "trim0", "trim1", "trim2", "trim3", "d", "db", "sp", "sn"}
+_GUESSES = {}
+
+
+def nodesets(text):
+    """.nodeset cards from a printed operating point ("name = value" lines), skipping driven nodes, branch
+    currents and the devices' internal nodes; a print with no node voltage raises TrimError."""
+    cards = []
+    for match in NODE.finditer(text):
+        name, value = match[1].lower(), match[2]
+        if name in DRIVEN:
+            continue
+        cards.append(f".nodeset v({name})={value}")
+    if not cards:
+        raise TrimError("the operating point printed no node voltage")
+    return "\n".join(cards) + "\n"
+
+
+def guess(head, vdd, code=0):
+    """An include of .nodeset cards at the test circuit's operating point under one header and supply.
+
+    Each DC solution in a deck starts from zero, and at most corners Newton, gmin stepping and source stepping
+    then fail in turn before ngspice's transient operating point succeeds. That took 3.4 minutes for the int1
+    bench's deck of five solutions at fast, against 1 s from these cards, and its solutions differed by up to
+    6e-7 of the DAC current that flows in the forced source, which is the size of the leak over a 5 mV sweep.
+    The cards only start Newton, and every deck still solves its own circuit. They are made once per header and
+    supply, at the code of the first deck that asks, from a deck of one DC point (the plain op of the balanced
+    input did not converge at slow, -40 C, 1.08 V)."""
+    key = (str(head), vdd)
+    if key not in _GUESSES:
+        name = f"guess_{len(_GUESSES)}"
+        control = [".control", set_code(code, vdd), "dc VIP 0.7 0.7 0.001", "print all", ".endc"]
+        text = sim.run(name, circuit(vdd) + "\n".join(control), head=head)
+        path = sim.workdir() / f"{name}.nodeset"
+        path.write_text(nodesets(text))
+        _GUESSES[key] = path
+    return f'.include "{_GUESSES[key]}"\n'
+
+
 def set_code(code, vdd):
     return "\n".join(f"alter VT{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(4))
 
@@ -210,12 +254,13 @@ def leaks_from_files(folder):
 def leak_search(name, head, vdd, source="VOD1"):
     """Run the 16-code leak sweep of one integrator and return the leaks in siemens."""
     control = [".control"] + leak_commands(source, vdd) + [".endc"]
-    sim.run(name, circuit(vdd) + "\n".join(control), head=head)
+    sim.run(name, guess(head, vdd) + circuit(vdd) + "\n".join(control), head=head)
     return leaks_from_files(sim.workdir())
 
 
 def heads_off_gp(name, head, vdd, source="VOD1", cell="int1"):
     """G_p of one integrator with its NRL head held off, from a copy of the netlist."""
+    start = guess(head, vdd)
     copy = sim.workdir() / f"{name}_cells.spice"
     copy.write_text(heads_off(sim.netlist().read_text(), cell))
     control = [".control", f"dc {source} -0.005 0.005 0.0025", f"wrdata {name}.txt i({source})", ".endc"]
@@ -223,7 +268,7 @@ def heads_off_gp(name, head, vdd, source="VOD1", cell="int1"):
     saved = os.environ["SIGNOFF_NETLIST"]
     os.environ["SIGNOFF_NETLIST"] = str(copy)
     try:
-        sim.run(name, circuit(vdd) + "\n".join(control), head=head)
+        sim.run(name, start + circuit(vdd) + "\n".join(control), head=head)
     finally:
         os.environ["SIGNOFF_NETLIST"] = saved
     vod, (current,) = sim.table(sim.workdir() / f"{name}.txt", 1)

@@ -168,3 +168,22 @@ def test_choice_fails_when_every_code_is_too_strong():
     print("no code below the ceiling")
     with pytest.raises(trim.TrimError):
         trim.choose(1.0, 0.7, 1.05)
+
+
+def test_nodesets_from_a_printed_operating_point():
+    print("node voltages become nodesets; driven nodes, branch currents and internal nodes do not")
+    text = "\n".join(["xint1.outp = 6.4776059485e-01", "vcm = 0.65", "vdd = 1.2", "vip#branch = -1.0e-06",
+                      "n.xint1.xm1.nsg13_lv_nmos#gp = 0.3", "Note: Simulation executed from .control section",
+                      "xint1.h = -2.5e-3"])
+    cards = trim.nodesets(text).split("\n")
+    assert cards[:3] == [".nodeset v(xint1.outp)=6.4776059485e-01", ".nodeset v(vcm)=0.65",
+                         ".nodeset v(xint1.h)=-2.5e-3"]
+    assert cards[3:] == [""]
+
+
+def test_nodesets_fail_on_a_print_without_nodes():
+    print("a log with no node voltage, and a garbled value")
+    with pytest.raises(trim.TrimError):
+        trim.nodesets("Note: no simulations run!\nvdd = 1.2\n")
+    with pytest.raises(trim.TrimError):
+        trim.nodesets("xint1.outp = 0.6.5\n")
