@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from drytrim import sim, trim  # noqa: E402
+from drytrim import devices, sim, trim  # noqa: E402
 
 GATE_NET = "PC"
 PROBE_NET = "PCLOOP"
@@ -20,6 +20,15 @@ LOADS = {"int1": ("XMG1", "XMG2"), "int2": ("XMC1", "XMC2")}
 
 class LoopError(RuntimeError):
     pass
+
+
+def loads_of(text, cell):
+    """The transistors of the netlist that stand for one cell's CM load devices, drawn or extracted."""
+    try:
+        found = devices.matching(text, cell, LOADS[cell])
+    except devices.DeviceError as error:
+        raise LoopError(str(error)) from None
+    return tuple(instance for name in LOADS[cell] for instance in found[name])
 
 
 def insert_probe(text, cell, loads=None):
@@ -110,8 +119,11 @@ def main():
     # probes in both CMFB loops, each transparent while the other is measured
     # The probed copy replaces the netlist for the loop runs only, so that the trim search
     # above ran on the cells exactly as drawn.
+    text = sim.netlist().read_text()
+    for cell in LOADS:
+        text = insert_probe(text, cell, loads_of(sim.netlist().read_text(), cell))
     probed = sim.workdir() / "cells_probed.spice"
-    probed.write_text(insert_probe(insert_probe(sim.netlist().read_text(), "int1"), "int2"))
+    probed.write_text(text)
     os.environ["SIGNOFF_NETLIST"] = str(probed)
 
     head = sim.header()

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from drytrim import sim, trim  # noqa: E402
+from drytrim import devices, sim, trim  # noqa: E402
 
 SWEEP = 0.15
 PEAK = 0.075
@@ -49,10 +49,19 @@ def label(prefix, temp, vdd):
     return f"{prefix}_{temp}_{vdd}".replace("-", "m").replace(".", "p")
 
 
+def devices_of(stage):
+    """The transistors of the netlist in use that stand for each stacked device of one integrator."""
+    names = [device for group in STACKED[stage].values() for device in group]
+    try:
+        return devices.matching(sim.netlist().read_text(), f"int{stage}", names)
+    except devices.DeviceError as error:
+        raise BenchError(str(error)) from None
+
+
 def point(name, head, vdd, code, stage="1", margins=True):
     """Gm, the forced output sweep and, with the peaks forced, the least margin of every stacked device."""
     source = f"VOD{stage}"
-    devices = STACKED[stage]
+    groups = STACKED[stage]
     # Gm from the stage's own input: VIP for int1, and for int2 the forced x1 (VOD1), since int1's output
     # current goes into VOD1 and leaves x1 still while VIP moves
     drive, centre = ("VIP", 0.7) if stage == "1" else ("VOD1", 0.0)
@@ -64,14 +73,18 @@ def point(name, head, vdd, code, stage="1", margins=True):
              "dc VIP 0.7 0.7 0.001", "let vcm_level=v(vcm)", "let supply=-i(VDD)", "print vcm_level supply"]
     names = []
     if margins:
+        # An extracted cell renumbers its devices and splits their fingers, so each is found by its nets.
+        instances = devices_of(stage)
         lines += [f"alter VIP dc={STEP_TOP[0]}", f"alter VIN dc={STEP_TOP[1]}"]
         for case, sign in (("up", 1), ("down", -1)):
             lines += [f"alter VOD1 dc={sign * PEAK}", f"alter VOD2 dc={-sign * X2_PEAK}", "op"]
-            for kind, group in devices.items():
+            for kind, group in groups.items():
                 for device in group:
-                    node = f"@n.xint{stage}.{device}.n{'sg13_lv_' + kind}"
-                    names.append(f"m_{device}_{case}")
-                    lines += [f"let m_{device}_{case}=abs({node}[vds])-abs({node}[vdss])", f"print m_{device}_{case}"]
+                    for instance in instances[device]:
+                        node = f"@n.xint{stage}.{instance.lower()}.n{'sg13_lv_' + kind}"
+                        value = f"m_{instance.lower()}_{case}"
+                        names.append(value)
+                        lines += [f"let {value}=abs({node}[vds])-abs({node}[vdss])", f"print {value}"]
     lines.append(".endc")
     text = sim.run(name, trim.guess(head, vdd, code) + trim.circuit(vdd) + "\n".join(lines), head=head)
     folder = sim.workdir()
@@ -81,8 +94,9 @@ def point(name, head, vdd, code, stage="1", margins=True):
     found = sim.values(text, ["vcm_level", "supply"] + names)
     worst = None
     if margins:
-        least = {device: min(found[f"m_{device}_up"], found[f"m_{device}_down"])
-                 for group in devices.values() for device in group}
+        least = {device: min(found[f"m_{instance.lower()}_{case}"] for instance in instances[device]
+                             for case in ("up", "down"))
+                 for group in groups.values() for device in group}
         worst = min(least.items(), key=lambda item: item[1])
     return {"gm": abs(gm), "vod": np.asarray(vod), "gnet": incremental(vod, current), "vcm": found["vcm_level"],
             "supply": found["supply"], "worst": worst}

@@ -6,7 +6,7 @@ import re
 
 import numpy as np
 
-from drytrim import sim
+from drytrim import devices, sim
 
 TARGET = 0.62
 CEILING = 0.65
@@ -151,7 +151,8 @@ def heads_off(text, cell="int1"):
     moved = 0
     for k in range(start, end):
         words = lines[k].split()
-        if len(words) > 3 and re.fullmatch(r"XM9\w*", words[0], re.I) and words[2].upper() == "VA":
+        # the heads are the cell's only transistors with their gate on VA, drawn or extracted
+        if len(words) > 5 and words[2].upper() == "VA" and devices.MOS.match(words[5]):
             words[2] = "VDD"
             lines[k] = " ".join(words)
             moved += 1
