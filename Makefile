@@ -7,7 +7,7 @@ SEQ_GATES := build/seq/drytrim_seq.v
 SEQ := build/seq/drytrim_seq.spice
 SEQ_VVP := build/seq/drytrim_seq.vvp
 
-.PHONY: all stair seq test pytest signoff loop clean layout layout-png
+.PHONY: all stair seq test pytest signoff loop clean layout layout-png crossings
 
 all: stair
 
@@ -34,6 +34,20 @@ $(SEQ_VVP): $(SEQ_GATES) $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_u
 # run the nominal staircase at the typical corner, without the mismatch samples
 stair: seq
 	signoff sim signoff/drytrim.toml stair --corner tt --samples 0 --out build/signoff/stair
+
+# run each block's shortest bench at the crossings beyond the sign-off corners (not part of CI)
+# A bench that misses a row or fails is named at the end, and the target then fails.
+CROSSINGS := slow_high fast_low tt_wcs tt_bcs
+CROSSING_BENCHES := ref loops cmp cmfb int2 int1
+
+crossings: seq layout
+	@mkdir -p build/crossings; missed=""; \
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$bench-$$corner \
+	    > build/crossings/$$bench-$$corner.log 2>&1 || missed="$$missed $$bench@$$corner"; \
+	  grep -E "^$$bench |^row .*missed" build/crossings/$$bench-$$corner.log || true; \
+	done; done; \
+	if [ -n "$$missed" ]; then echo "rows missed or runs failed:$$missed"; exit 1; fi
 
 # check the loop coefficients in a discrete-time loop
 loop:
