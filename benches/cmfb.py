@@ -15,7 +15,7 @@ from drytrim import sim, trim  # noqa: E402
 GATE_NET = "PC"
 PROBE_NET = "PCLOOP"
 # CM load gates on PC, by cell
-LOADS = {"int1": ("XMG1", "XMG2"), "int2": ("XMC1", "XMC2")}
+LOADS = {"int1": ("XMG1", "XMG2"), "int2": ("XMG1", "XMG2")}
 
 
 class LoopError(RuntimeError):

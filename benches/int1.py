@@ -27,8 +27,8 @@ BALANCED_SHUNT = ".option rshunt=1e14\n"
 STACKED = {
     "1": {"nmos": ["xmt1", "xmt2", "xm1", "xm2", "xms1", "xms2", "xmk1", "xmk2", "xmct", "xmr", "xmsp", "xmsn"],
           "pmos": ["xmf1", "xmf2", "xmg1", "xmg2", "xmc1", "xmc2", "xm5", "xm6", "xm7", "xm8", "xm9p"]},
-    "2": {"nmos": ["xmt1", "xmt2", "xm1", "xm2", "xmk1", "xmk2", "xmct", "xmr", "xms1", "xms2"],
-          "pmos": ["xml1", "xml2", "xmc1", "xmc2", "xm5", "xm6", "xm7", "xm8", "xm9a4"]},
+    "2": {"nmos": ["xmt1", "xmt2", "xm1", "xm2", "xms1", "xms2", "xmk1", "xmk2", "xmct", "xmr", "xmsp", "xmsn"],
+          "pmos": ["xmf1", "xmf2", "xmg1", "xmg2", "xmc1", "xmc2", "xm5", "xm6", "xm7", "xm8", "xm9l"]},
 }
 
 

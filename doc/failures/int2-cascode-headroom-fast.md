@@ -23,3 +23,5 @@ With these changes the int2 bench gave the figures below (schematic, real refere
 The fast corner is still short by about 50 mV. A reference device eight times the sense pair gave -0.020 V there, but it left the loads 0.041 V from triode, and r2_r1 fell to 0.34, so it was backed out. The stack at fast has only about 40 mV to spare in total, so the remaining fix is a lower V_DSAT for the int2 loads, which needs a bias diode of its own size and was not done.
 
 The cost is in r2_r1, which was 0.951 (tt) and 0.641 (fast) before. At fast the cascode is still near triode, so G_p2 is high and int2's gain is low there. int2's gnet_cross_ns at fast is -0.035 nS, against -4.8 nS before, so the held-code case at -40 C and 1.32 V is still marginally unstable at the ff process.
+
+The folded int2 replaced this telescopic stack, so the figures above describe a cell that no longer exists.
