@@ -59,3 +59,75 @@ The NMOS cascode gate comes from a replica at about 13 times the cascode's curre
 ## Margins in the schematic
 
 The int1 bench prints the least margin of every stacked device with the peaks forced at its corner (margin_mv) and over the four temperature and supply extremes of the corner's process (margin_cross_mv). A run of all 12 crossings of the schematic at code 8, with the step level and both peaks forced, gave a least margin of 25 mV (PMOS cascode, ff, 105 C, 1.08 V) and V(VCM) from 0.483 V (ff, 105 C, 1.08 V) to 0.757 V (ss, -40 C, 1.32 V). That run still had the first cut's int2, whose telescopic pair does not fit the window above, so int2's own margins are not part of it.
+
+# int2 headroom
+
+int2 is int1's folded cascode at about a quarter of its current. Its gates sit at int1's outputs, at V(VCM), and its CMFB also takes VCM as its reference, so every edge below is an edge on V(VCM). The stacks are:
+
+| Stack | Devices from the rail to the output |
+|---|---|
+| top | PMOS fold source (XMF, 5 uA, with the CMFB share XMG beside it) with no degeneration, PMOS cascode (XMC, 2.5 uA) |
+| bottom | long-L NMOS sink (XMS, 2.5 uA) with no degeneration, NMOS cascode (XMK) |
+| NRL | PMOS head stack of eleven R units (XM9A to XM9K) at Va, then the NRL units (XM5 to XM8, 0.3u/40u) down to the outputs |
+| input | the pair (XM1, XM2) and its tails (XMT) below int1's output, and the CMFB reference device (XMR) and its tail (XMCT) below VCM |
+
+The cascode bias string sets the fold nodes 0.23 V below VDD (1.25 uA in 184 kohm through a replica at the cascode's density). The NMOS cascode gate comes from a replica at 16 times the cascode's density over 8 kohm, so the sink's V_DS is that excess V_GS plus 20 mV and rises with temperature as its vdss does. The NMOS mirrors have no degeneration, because 80 mV under the tails would not fit below int1's output level when cold.
+
+The CMFB reference device is half a sense device at the sense current, so the outputs sit n U_T ln 2 below VCM (about 18 mV at -40 C and 29 mV at 105 C). That gives the NRL head the room that it lacks when cold, where int2's NRL units need more V_SG than int1's (see below), and it is still well above the bottom edge when hot.
+
+## Device V_DSAT
+
+Single-device operating points with the kit's models, each device diode-connected at its own current, in volts (decks in /work/runs/wt-int2/hr, `ngspice -b d_<process>_<temperature>.sp`):
+
+| Device (size, current) | ss -40 C | ss 105 C | tt -40 C | tt 105 C | ff -40 C | ff 105 C |
+|---|---|---|---|---|---|---|
+| fold source, vdss (40u/4u, 5 uA) | 0.118 | 0.171 | 0.117 | 0.170 | 0.117 | 0.169 |
+| CMFB share, vdss (15u/2u, 2.5 uA) | 0.108 | 0.160 | 0.107 | 0.159 | 0.107 | 0.158 |
+| PMOS cascode, vdss (20u/1u, 2.5 uA) | 0.093 | 0.142 | 0.093 | 0.142 | 0.093 | 0.142 |
+| NMOS sink, vdss (20u/4u, 2.5 uA) | 0.095 | 0.149 | 0.095 | 0.149 | 0.095 | 0.150 |
+| NMOS cascode, vdss (20u/1u, 2.5 uA) | 0.088 | 0.138 | 0.089 | 0.139 | 0.089 | 0.140 |
+| pair, V_GS (80u/2u, 5 uA) | 0.274 | 0.154 | 0.235 | 0.115 | 0.198 | 0.081 |
+| tail, vdss (40u/4u, 5 uA) | 0.095 | 0.149 | 0.095 | 0.149 | 0.095 | 0.150 |
+| CMFB sense, V_GS (10u/2u, 1.67 uA) | 0.303 | 0.200 | 0.264 | 0.160 | 0.226 | 0.124 |
+| NRL unit, V_SG (0.3u/40u, 0.4 nA) | 0.410 | 0.303 | 0.355 | 0.246 | 0.292 | 0.182 |
+| NRL unit, vdss | 0.084 | 0.133 | 0.084 | 0.133 | 0.083 | 0.132 |
+| int1's NRL unit, V_SG (0.5u/16u, 0.4 nA) | 0.369 | 0.238 | 0.318 | 0.186 | 0.261 | 0.128 |
+| head, vdss (5u/11u, 4 nA) | 0.080 | 0.129 | 0.080 | 0.129 | 0.080 | 0.129 |
+
+An NRL unit of int1's size at int2's current has V_SG at its own vdss at ff, 105 C, so its cross pair would leave saturation at the x2 peak. int2's NRL is weak (r2 near 0.3 against int1's 0.62), and its strength is set by the difference between the cross and diode pairs, so each unit carries about int1's current. A third of the width and 2.5 times the length raise V_SG by 54 mV at ff, 105 C and by 41 mV at ss, -40 C, where that costs head room.
+
+## Window at 1.08 V
+
+Each edge is the output common mode at which the named stack keeps exactly 25 mV on every device at the x2 half-peak (35 mV):
+
+- fold edge: VDD - 0.23 - (vdss_C + 0.025) - 0.035, with the fold source itself at 0.23 - vdss_F - 0.025
+- NRL edge: VDD - V_SG,NRL - (vdss_head + 0.025) - 0.035
+- bottom: (vdss_S + 0.025) + (vdss_K + 0.025) + 0.035, and at least 0.45 V for the comparator's input pair (the DAC's 0.35 V is lower)
+- input: V(VCM) at least 0.0375 + V_GS,pair + vdss_T + 0.025, and at least V_GS,sense + vdss_CT + 0.025 for the CMFB tail
+
+V(VCM) is int1's, from the int1 bench's held-code runs at each process (/work/runs/int1_ns_tt, int1_ns_slow, int1_ns_fast, schematic). The output common mode is V(VCM) less n U_T ln 2.
+
+| Crossing at 1.08 V | fold edge | NRL edge | bottom | output window | V(VCM) | output CM | input needs V(VCM) above | fold source margin (mV) | NRL cross pair at the peak (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, -40 C | 0.697 | 0.530 | 0.268 | 0.450 to 0.530 | 0.540 | 0.522 | 0.432 | 87 | 266 |
+| ss, 105 C | 0.648 | 0.588 | 0.372 | 0.450 to 0.588 | 0.500 | 0.471 | 0.374 | 34 | 111 |
+| tt, -40 C | 0.697 | 0.586 | 0.269 | 0.450 to 0.586 | 0.567 | 0.549 | 0.393 | 88 | 211 |
+| tt, 105 C | 0.648 | 0.645 | 0.374 | 0.450 to 0.645 | 0.500 | 0.471 | 0.335 | 35 | 54 |
+| ff, -40 C | 0.697 | 0.649 | 0.270 | 0.450 to 0.649 | 0.584 | 0.566 | 0.355 | 88 | 148 |
+| ff, 105 C | 0.648 | 0.709 | 0.374 | 0.450 to 0.648 | 0.484 | 0.455 | 0.298 | 36 | -10 |
+
+At 1.32 V the top edges rise by 0.24 V, the bottom edges stay and V(VCM) rises by 0.16 to 0.19 V, so the 1.32 V crossings have more room than their 1.08 V twins. Two cells of the table are short on paper. At ss, -40 C the output common mode is 8 mV above the NRL edge, and at ff, 105 C the NRL cross pair is 10 mV short. The paper takes the head as one saturated device and the NRL at balance with a guessed 0.4 nA a unit, and the int2 bench, which solves the whole test circuit with the peaks forced, shows both with room (see below).
+
+## Margins in the schematic
+
+The int2 bench prints the least margin of every stacked device (the STACKED list of the int1 bench) at its corner with int1's gates at the top of the 0.5 FS step and the x1 and x2 peaks forced (margin_mv), and over the four temperature and supply extremes of the corner's process (margin_cross_mv).
+
+The runs below are `signoff sim signoff/drytrim.toml int2 --corner <corner> --samples 0` on the schematic, with int1's code from its own trim search (6 at tt, 7 at slow, 5 at fast), in /work/runs/wt-int2/int2_tt, int2_slow and int2_fast. Together they cover the 12 crossings. Each cell gives the least margin in mV and the device that sets it.
+
+| Process | -40 C, 1.08 V | -40 C, 1.32 V | 105 C, 1.08 V | 105 C, 1.32 V |
+|---|---|---|---|---|
+| ss | 29.2 (XM9L) | 68.4 (XMS1) | 53.5 (XMS1) | 69.6 (XMS1) |
+| tt | 53.3 (XMS2) | 66.0 (XMS1) | 52.2 (XMS1) | 67.5 (XMS1) |
+| ff | 51.3 (XMS1) | 63.0 (XMS1) | 36.4 (XM7) | 37.3 (XM7) |
+
+At tt, 27 C and 1.2 V the least margin is 59.6 mV (XMS1). The two cells that were short on paper have the least room in the schematic as well: the last head device when cold at ss, and the NRL cross pair when hot at ff.
