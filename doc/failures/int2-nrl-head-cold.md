@@ -9,3 +9,5 @@ Two changes were made together:
 - The head stack went from fourteen to eleven R units. The longer NRL units had lowered r2 from 0.296 to 0.239 at fast, and the shorter stack brings it back near 0.3 with a larger head V_SD.
 
 The same command then printed 32.0 mV on XM9K (/work/runs/wt-int2/int2_slow_d).
+
+The sink bias change of int2-sink-cascode-hot then lowered G_p2 and raised r2 to 0.338 at slow (28.0 mV on XM9K, /work/runs/wt-int2/int2_slow_e), so the stack became twelve units. The final slow run printed 29.2 mV on XM9L with r2 0.315 (/work/runs/wt-int2/int2_slow). This is still the least margin of int2 at any crossing, and it is not far above 25 mV, because the cold NRL edge and the hot NRL cross pair pull the units' W/L in opposite directions.
