@@ -11,3 +11,11 @@ XCW9 Q VSS cparasitic c=15f
 XCW10 QB VSS cparasitic c=15f
 XCW11 set VSS cparasitic c=2f
 XCW12 reset VSS cparasitic c=2f
+XCW13 sr VSS cparasitic c=3f
+XCW14 srb VSS cparasitic c=3f
+XCW15 delay1 VSS cparasitic c=1f
+XCW16 delay2 VSS cparasitic c=1f
+XCW17 delay3 VSS cparasitic c=1f
+XCW18 delay4 VSS cparasitic c=1f
+XCW19 retimeb VSS cparasitic c=3f
+XCW20 retime VSS cparasitic c=3f
