@@ -41,9 +41,9 @@ XLQB srb set sr VDD VSS cmp_nor2
 XD1 delay1 clk VDD VSS cmp_delay_fall
 XD2 delay2 delay1 VDD VSS cmp_delay_rise
 XD3 delay3 delay2 VDD VSS cmp_delay_fall
-XMSN delay4 delay3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.96u pd=0.96u ; small, so little current flows through the slow edge
+XMSN delay4 delay3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u ; small, so little current flows through the slow edge
 XMSP delay4 delay3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u ; twice the NMOS
-XMRBN retimeb delay4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; drives two clocked PMOS and two keeper gates
+XMRBN retimeb delay4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; drives two clocked PMOS, two keeper gates and the retime inverter
 XMRBP retimeb delay4 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; twice the NMOS
 XMRN retime retimeb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; one gate behind retimeb, which gives the slower PMOS stacks a head start
 XMRP retime retimeb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; twice the NMOS
@@ -66,26 +66,26 @@ XMPB Y B mid VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u 
 
 .subckt cmp_delay_fall Y A VDD VSS
 XMP Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u ; quick reset while clk is low
-XMN1 Y A s1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.96u pd=0.96u ; stack of eight minimum devices, about 0.6 ns at slow
-XMN2 s1 A s2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.96u pd=0.96u
-XMN3 s2 A s3 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.96u pd=0.96u
-XMN4 s3 A s4 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.96u pd=0.96u
-XMN5 s4 A s5 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.96u pd=0.96u
-XMN6 s5 A s6 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.96u pd=0.96u
-XMN7 s6 A s7 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.96u pd=0.96u
-XMN8 s7 A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.96u pd=0.96u
+XMN1 Y A s1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u ; stack of eight minimum devices, about 0.6 ns at slow
+XMN2 s1 A s2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
+XMN3 s2 A s3 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
+XMN4 s3 A s4 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
+XMN5 s4 A s5 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
+XMN6 s5 A s6 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
+XMN7 s6 A s7 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
+XMN8 s7 A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
 .ends
 
 .subckt cmp_delay_rise Y A VDD VSS
 XMN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u ; quick reset while clk is low
-XMP1 Y A s1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.96u pd=0.96u ; stack of eight minimum devices, as cmp_delay_fall
-XMP2 s1 A s2 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.96u pd=0.96u
-XMP3 s2 A s3 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.96u pd=0.96u
-XMP4 s3 A s4 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.96u pd=0.96u
-XMP5 s4 A s5 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.96u pd=0.96u
-XMP6 s5 A s6 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.96u pd=0.96u
-XMP7 s6 A s7 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.96u pd=0.96u
-XMP8 s7 A VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.96u pd=0.96u
+XMP1 Y A s1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u ; stack of eight minimum devices, as cmp_delay_fall
+XMP2 s1 A s2 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
+XMP3 s2 A s3 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
+XMP4 s3 A s4 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
+XMP5 s4 A s5 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
+XMP6 s5 A s6 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
+XMP7 s6 A s7 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
+XMP8 s7 A VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
 .ends
 
 .subckt cmp_retime Y D CK CKB VDD VSS
@@ -93,10 +93,10 @@ XMPD up D VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMPC drive CKB up VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; matches XMPD
 XMNC drive CK down VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; half the PMOS stack
 XMND down D VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; matches XMNC
-XMPK hold Y VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.96u pd=0.96u ; keeper, only while the latch is shut
-XMPKC drive CK hold VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.96u pd=0.96u ; keeper clock
-XMNKC drive CKB keep VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.96u pd=0.96u ; keeper clock
-XMNK keep Y VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.96u pd=0.96u ; keeper
+XMPK hold Y VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u ; keeper, only while the latch is shut
+XMPKC drive CK hold VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u ; keeper clock
+XMNKC drive CKB keep VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u ; keeper clock
+XMNK keep Y VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u ; keeper
 XMNO Y drive VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; about 35 fF of DAC switch gates, flip-flop and wire
 XMPO Y drive VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.75p ad=0.75p ps=5.6u pd=5.6u ; wide for a rising edge as quick as the falling one
 .ends

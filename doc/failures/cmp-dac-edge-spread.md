@@ -36,9 +36,9 @@ which gives the clocked PMOS its head start on the slower rising edge of the lat
 
 | Corner | Latest SR latch decision | retime rises | Margin | Q after CLK, all inputs | dac_edge_spread_ns | edge_error_db | cmp_current_ua |
 |---|---|---|---|---|---|---|---|
-| tt | 1.19 ns | 1.71 ns | 0.52 ns | 1.849 to 1.862 ns | 0.0126 | 87.91 | 2.10 |
-| slow | 2.48 ns | 2.78 ns | 0.30 ns | 3.003 to 3.029 ns | 0.0267 | 81.37 | 1.83 |
-| fast | 0.90 ns | 1.31 ns | 0.40 ns | 1.404 to 1.413 ns | 0.0088 | 91.02 | 2.57 |
+| tt | 1.19 ns | 1.71 ns | 0.52 ns | 1.853 to 1.865 ns | 0.0124 | 88.01 | 2.09 |
+| slow | 2.48 ns | 2.79 ns | 0.31 ns | 3.013 to 3.040 ns | 0.0266 | 81.41 | 1.83 |
+| fast | 0.90 ns | 1.31 ns | 0.40 ns | 1.405 to 1.413 ns | 0.0087 | 91.07 | 2.57 |
 
 The last four columns come from the schematic (`signoff sim signoff/drytrim.toml cmp --corner tt --samples 0`, and
 the same with `--corner slow` and `--corner fast`), and every decision from 0.1 to 100 mV of either sign had the
@@ -67,4 +67,4 @@ A flip-flop in place of the latch would sample an unresolved SR latch at the fix
 ## Not run
 
 The mismatch samples of the cmp bench were not run. The delay line's own mismatch moves the fixed edge, and the
-margin at slow is 0.30 ns.
+margin at slow is 0.31 ns.
