@@ -48,6 +48,12 @@ signoff, with the warm-up and the 0.1 mV and 100 mV cases only. The SR latch now
 spread is the difference between a rising and a falling Q, and dac_edge_late_ns is now the fixed edge plus the
 latch and output inverter. The excess loop delay at tt rises from about 1.3 to 1.9 ns.
 
+The staircase still holds with this extra fixed delay. The stair bench at tt (`signoff sim signoff/drytrim.toml
+stair --corner tt --samples 0`, schematic, code 6) gave a staircase error of 0.122 %FS against the ideal and 0.020
+%FS against the line, with step means of -0.49878, 0 and 0.49756 and state peaks of 64.5 mV (x1) and 46.7 mV (x2).
+A run of the same bench on the first commit of the retimed cell, whose minimum-width devices had slightly larger
+junction areas, gave 0.183 and 0.041 %FS. The stair bench was not run at slow or fast.
+
 The comparator's supply current rose by about half (1.21 to 1.83 uA at slow). Most of the increase is the delay
 line and the two retiming clocks, which switch every period, and the extra internal nodes that toggle with each
 change of decision. With the clock held in precharge at fast (105 C, 1.32 V), the cell leaks 106 nA against 66 nA
