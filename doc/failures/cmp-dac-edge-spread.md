@@ -66,11 +66,12 @@ passes to Q as soon as the SR latch settles, with its sign. Such a clock gets a 
 bit. In a plain ngspice run of the bench circuit at slow (schematic), 10 uV of either sign resolved in the SR latch
 at 3.00 and 2.88 ns, after retime, and Q followed at 3.31 and 3.20 ns with the right sign. At 1 uV the comparator
 kept its previous decision in both directions. The cell before retiming decided one of the two 1 uV cases wrong in
-the same run, so the dead band between 1 and 10 uV belongs to the comparator core, not to the retiming.
+the same deck, so the dead band between 1 and 10 uV belongs to the comparator core, not to the retiming.
 
 A flip-flop in place of the latch would sample an unresolved SR latch at the fixed edge and could settle either way.
 
 ## Not run
 
 The mismatch samples of the cmp bench were not run. The delay line's own mismatch moves the fixed edge, and the
-margin at slow is 0.31 ns.
+margin at slow is 0.31 ns. The wake and supply benches, which hold the power-down current, were not run with the
+retimed cell.
