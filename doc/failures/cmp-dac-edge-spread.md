@@ -57,7 +57,9 @@ junction areas, gave 0.183 and 0.041 %FS. The stair bench was not run at slow or
 The comparator's supply current rose by about half (1.21 to 1.83 uA at slow). Most of the increase is the delay
 line and the two retiming clocks, which switch every period, and the extra internal nodes that toggle with each
 change of decision. With the clock held in precharge at fast (105 C, 1.32 V), the cell leaks 106 nA against 66 nA
-before (plain ngspice run, schematic). The cell has 53 more transistors, which lengthens every whole-circuit run.
+before (plain ngspice run, schematic). In the supply bench at fast (`signoff sim signoff/drytrim.toml supply
+--corner fast --samples 0`, schematic), the comparator drew 114 nA in power-down and the macro 0.620 uA, against
+1 uA. The cell has 53 more transistors, which lengthens every whole-circuit run.
 
 ## Late and metastable decisions
 
@@ -73,5 +75,4 @@ A flip-flop in place of the latch would sample an unresolved SR latch at the fix
 ## Not run
 
 The mismatch samples of the cmp bench were not run. The delay line's own mismatch moves the fixed edge, and the
-margin at slow is 0.31 ns. The wake and supply benches, which hold the power-down current, were not run with the
-retimed cell.
+margin at slow is 0.31 ns. The wake bench was not run with the retimed cell.
