@@ -33,7 +33,7 @@ def sequence():
     return levels, measured
 
 
-def deck(levels):
+def deck(levels, vdd):
     period = top.PERIOD
     first_edge = period / 2
     inp, inn = [], []
@@ -71,6 +71,11 @@ CINN x2n 0 1.5p
 * comparator
 XCMP vdd_cmp 0 clk_cmp_n x2p x2n q qb cmp
 
+* start the bistable SR and retiming latches in one state
+* With no start state the operating point failed at ss, -40 C, 1.32 V. The warm-up clocks set the state that the
+* measured clocks start from.
+.nodeset v(xcmp.sr)=0 v(xcmp.srb)={vdd:.6g} v(q)=0 v(qb)={vdd:.6g}
+
 * its load: the DAC's switches with the integrators at their common mode, the retiming flip-flop and wires
 IDAC vdd idac {I_DAC_BIAS:.3g}
 XDAC vdd 0 0 idac q qb o1p o1n o2p o2n dac
@@ -95,7 +100,7 @@ def main():
     name, vdd, temp = sim.corner()
     print(f"cmp at {name}: {vdd} V, {temp} C", flush=True)
     levels, measured = sequence()
-    body, stop = deck(levels)
+    body, stop = deck(levels, vdd)
     sim.run("cmp", body, minutes=10)
     times, (clock, q, current) = sim.table(sim.workdir() / "cmp_out.dat", 3)
     times, clock, q, current = map(np.asarray, (times, clock, q, current))
