@@ -1,0 +1,34 @@
+# int1 margins at 105 C and 1.08 V
+
+The int1 bench's least margin over the four temperature and supply extremes (margin_cross_mv, schematic, `signoff sim signoff/drytrim.toml int1 --corner C --samples 0`) was 15.6 mV at tt, 6.1 mV at slow and -19.6 mV at fast, against 25 mV. At slow the NMOS cascode XMK1 was short at 105 C and 1.08 V with V(VCM) at 0.500 V. At fast the NRL cross pair XM7 was short at 105 C and 1.08 V with V(VCM) at 0.484 V, and by about the same at 1.32 V, so the common mode was not the cause there.
+
+## Cause
+
+The cross pair's V_SD at the x1 peak is the diode's V_SG less the 75 mV differential peak. With NRL units of 0.5u/16u the V_SG at ff and 105 C is 0.210 V, which leaves less than the cross pair's V_DSAT of about 0.135 V at any output level. A lower W/L raises V_SG, but the NRL replica follows it, so V(VCM) falls by the same amount at ss and when cold, where the CMFB tail, the NMOS cascodes and the head are already close to their edges. The window at 105 C and 1.08 V is shared by the head and NRL, the fold source and PMOS cascode, and the sink and NMOS cascode, and the first two bind at opposite process corners (the head at ss, the PMOS cascode at ff).
+
+## Attempts
+
+Each row lists the change against the row above and the least margins that it gave. "Explored" rows are plain ngspice runs of the bench's test circuit and margin deck with the code of the corner's earlier trim (schematic), and the others are the bench.
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1, explored | NRL units 0.3u/32u, replica in the same units | XM7 at ff, 105 C, 1.08 V from -19.6 to +20.9 mV, but V(VCM) fell to 0.460 V and XMK1 went to -10.1 mV there (and -22.5 mV at ss, 105 C, 1.08 V) |
+| 1b, explored | NRL units 0.3u/40u | XM7 at ff, 105 C, 1.08 V +29.9 mV |
+| 1c, explored | sink degeneration 16 to 12 kohm, NCG 24 mV lower | G_p at ss, 105 C, 1.08 V rose from 43 to 58 nS, r fell to 0.27 and the output common mode sat 35 mV below V(VCM); backed out |
+| 1d, explored | fold sources 160u/2u for a lower V_DSAT | they no longer mirror the 4 um bias diode, and the outputs sat 96 mV above V(VCM) at ss, 105 C; backed out |
+| 2, bench | fold node raised (XRFC 124 to 110 kohm), fold clamp raised (XRGC 44 to 26 kohm), NRL replica head room 128 to 96 kohm, NCG 3 mV lower (XRKR 57 to 55.4 kohm), CMFB sense pair and XMR twice as wide | fast 28.2 mV (XMC1, 105 C, 1.32 V); slow 12.0 mV (CMFB tail, -40 C, 1.08 V, V(VCM) 0.498 V) and 17.9 mV (XMK2, 105 C, 1.08 V) |
+| 3, bench | XRA 80 kohm, CMFB tail degeneration 8 to 7 kohm | tt 33.3 mV; slow 20.1 mV (head XM9P, 105 C, 1.08 V, V(VCM) 0.518 V) and 22.2 mV (CMFB tail, -40 C) |
+| 4, bench | XRA 88 kohm, NCG 1 mV lower (54.6 kohm), sense pair and XMR three times the first width | slow 24.8 mV (XM9P, 105 C, 1.08 V); fast 22.9 mV (XMC1, 105 C, 1.32 V, V(VCM) 0.706 V) |
+| 5, bench | XRA 93 kohm, fold node a further 6 mV up (XRFC 108 kohm) with the clamp level held (XRGC 28 kohm) | see below |
+
+Attempt 5 is the netlist now. Its bench runs gave:
+
+| Corner | margin_cross_mv | Where it binds | V(VCM) at 105 C, 1.08 V |
+|---|---|---|---|
+| tt | 31.1 | XMS1 at 105 C, 1.08 V | 0.528 V |
+| slow | 25.1 | CMFB tail at -40 C and XMK2 at 105 C, both 1.08 V | 0.513 V |
+| fast | 27.9 | XMS1 at 105 C, 1.08 V (XMC1 30.5 mV at 105 C, 1.32 V) | 0.524 V |
+
+The trim codes moved from 6, 7 and 5 to 8, 9 and 8 (tt, slow, fast), because the longer NRL units carry less gm for the same head current, and r still steps by at most 7.4% a code.
+
+The row is met at every corner, with less than 1 mV to spare at slow. The head at ss and 105 C and the PMOS cascode at ff and 105 C leave no room to move V(VCM) further, so a further cut in any V_DSAT of the stack (a lower-density fold source with its bias diode, or a shorter head) is what would give margin back.
