@@ -60,4 +60,12 @@ The NMOS cascode gate comes from a replica at about 13 times the cascode's curre
 
 ## Margins in the schematic
 
-The int1 bench prints the least margin of every stacked device with the peaks forced at its corner (margin_mv) and over the four temperature and supply extremes of the corner's process (margin_cross_mv). A run of all 12 crossings of the schematic at code 8, with the step level and both peaks forced, gave a least margin of 25 mV (PMOS cascode, ff, 105 C, 1.08 V) and V(VCM) from 0.483 V (ff, 105 C, 1.08 V) to 0.757 V (ss, -40 C, 1.32 V). That run still had the first cut's int2, whose telescopic pair does not fit the window above, so int2's own margins are not part of it.
+The int1 bench prints the least margin of every stacked device with the peaks forced at its corner (margin_mv) and over the four temperature and supply extremes of the corner's process with the 27 C code held (margin_cross_mv). The bench runs of the schematic (`signoff sim signoff/drytrim.toml int1 --corner C --samples 0`) give:
+
+| Corner | Code | margin_cross_mv | Where it binds | V(VCM) over the four extremes |
+|---|---|---|---|---|
+| tt | 8 | 31.1 | sink XMS1 at 105 C, 1.08 V | 0.528 to 0.768 V |
+| slow | 9 | 25.1 | CMFB tail at -40 C, 1.08 V and cascode XMK2 at 105 C, 1.08 V | 0.499 to 0.730 V |
+| fast | 8 | 27.9 | sink XMS1 at 105 C, 1.08 V | 0.524 to 0.798 V |
+
+At slow the head (XM9P) at 105 C and 1.08 V is within about 1 mV of the same figure, and at fast the PMOS cascode XMC1 has 30.5 mV at 105 C and 1.32 V, so V(VCM) has almost no room left to move at either corner. int2's margins are printed by its own bench and are not part of these figures.
