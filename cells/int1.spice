@@ -24,7 +24,7 @@ XMN1 GC NBU FN1 VSS sg13_lv_nmos w=80u l=4u ng=16 as=13.5p ad=13.5p ps=95.4u pd=
 XMN2 VCM IB SN2 VSS sg13_lv_nmos w=2.5u l=4u ng=1 as=0.75p ad=0.75p ps=5.6u pd=5.6u ; NRL replica string, a quarter N unit, 0.625 uA
 XRN2 SN2 FN2 VSS rppd w=2u l=985u b=0 ; 128 kohm
 XMCT CT IB SCT VSS sg13_lv_nmos w=40u l=4u ng=8 as=7.5p ad=7.5p ps=53u pd=53u ; CMFB tail, four N units, 10 uA
-XRCT SCT FCT VSS rppd w=2u l=54u b=0 ; 7 kohm, 10 mV less than the mirror's 80 mV so that the tail keeps its room under the sense pair at ss, -40 C
+XRCT SCT FCT VSS rppd w=2u l=54u b=0 ; 7 kohm, less than the mirror's 8 kohm so that the tail keeps its room under the sense pair at ss, -40 C
 
 * PMOS bias, F unit 10u/4u at 1.25 uA over 64 kohm
 XMP0 PB PB SP0 VDD sg13_lv_pmos w=40u l=4u ng=8 as=7.5p ad=7.5p ps=53u pd=53u ; bias diode, four F units at 5 uA
@@ -54,7 +54,7 @@ XRG2 VDD SG2 VSS rppd w=2u l=62u b=0 ; as XRG1
 * PMOS cascodes and their bias, C unit 5u/1u at 0.625 uA
 XMC1 OUTN PCG DN VDD sg13_lv_pmos w=40u l=1u ng=8 as=7.5p ad=7.5p ps=53u pd=53u ; eight C units, 5 uA
 XMC2 OUTP PCG DP VDD sg13_lv_pmos w=40u l=1u ng=8 as=7.5p ad=7.5p ps=53u pd=53u ; as MC1
-XRFC VDD FC VSS rppd w=2u l=831u b=0 ; 108 kohm, sets the fold node about 0.28 V below VDD, which splits the room evenly between the fold source and the cascode at ff, 105 C
+XRFC VDD FC VSS rppd w=2u l=831u b=0 ; 108 kohm, sets the fold node about 0.28 V below VDD so that the PMOS cascode keeps its room at ff, 105 C
 XMCR PCG PCG FC VDD sg13_lv_pmos w=20u l=1u ng=4 as=4.5p ad=4.5p ps=31.8u pd=31.8u ; cascode replica, four C units at 2.5 uA
 XRGC PCG GC VSS rppd w=2u l=215u b=0 ; 28 kohm, fold-edge reference less the margins
 
@@ -72,7 +72,7 @@ XMCL VSS GC VCM VCM sg13_lv_pmos w=20u l=1u ng=4 as=4.5p ad=4.5p ps=31.8u pd=31.
 * CMFB
 XMSP VDD OUTP CT VSS sg13_lv_nmos w=60u l=2u ng=12 as=10.5p ad=10.5p ps=74.2u pd=74.2u ; sense, gate only on the output; wide for a low V_GS, which leaves the tail its room at ss, -40 C
 XMSN VDD OUTN CT VSS sg13_lv_nmos w=60u l=2u ng=12 as=10.5p ad=10.5p ps=74.2u pd=74.2u ; as MSP
-XMR PC VCM CT VSS sg13_lv_nmos w=75u l=2u ng=15 as=12.75p ad=12.75p ps=90.1u pd=90.1u ; reference side, five sense units against eight: the fold share needs about 30% of the CMFB tail, so the pair balances with the output common mode near VCM
+XMR PC VCM CT VSS sg13_lv_nmos w=75u l=2u ng=15 as=12.75p ad=12.75p ps=90.1u pd=90.1u ; reference side, fifteen 5u/2u units against the sense pair's twenty-four: the fold share needs about 30% of the CMFB tail, so the pair balances with the output common mode near VCM
 XMPC PC PC SPC VDD sg13_lv_pmos w=20u l=2u ng=4 as=4.5p ad=4.5p ps=31.8u pd=31.8u ; CMFB diode, four G units; 2 um keeps the PC pole well above the loop's unity gain
 XRPC VDD SPC VSS rppd w=2u l=123u b=0 ; 16 kohm
 
