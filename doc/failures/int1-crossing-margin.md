@@ -32,3 +32,7 @@ Attempt 5 is the netlist now. Its bench runs gave:
 The trim codes moved from 6, 7 and 5 to 8, 9 and 8 (tt, slow, fast), because the longer NRL units carry less gm for the same head current, and r still steps by at most 7.4% a code.
 
 The row is met at every corner, with less than 1 mV to spare at slow. The head at ss and 105 C and the PMOS cascode at ff and 105 C leave no room to move V(VCM) further, so a further cut in any V_DSAT of the stack (a lower-density fold source with its bias diode, or a shorter head) is what would give margin back.
+
+## READY at ff, 105 C, 1.08 V
+
+The reference's supply_good compares V(VCM) against a trip of about 0.500 V, and V(VCM) was 0.484 V at ff, 105 C and 1.08 V, so READY never rose in the wake bench there. With V(VCM) now at 0.524 V at that crossing, the wake bench at fast (`signoff sim signoff/drytrim.toml wake --corner fast --samples 0`, schematic, after `make seq`) gave READY 2.673 us after PD fell at 1.08 V (own_wake_fast_low_supply) and 2.126 to 2.673 us at 1.32 V, with the states settled 1.15 us or more ahead of READY.
