@@ -36,3 +36,7 @@ The row is met at every corner, with less than 1 mV to spare at slow. The head a
 ## READY at ff, 105 C, 1.08 V
 
 The reference's supply_good compares V(VCM) against a trip of about 0.500 V, and V(VCM) was 0.484 V at ff, 105 C and 1.08 V, so READY never rose in the wake bench there. With V(VCM) now at 0.524 V at that crossing, the wake bench at fast (`signoff sim signoff/drytrim.toml wake --corner fast --samples 0`, schematic, after `make seq`) gave READY 2.673 us after PD fell at 1.08 V (own_wake_fast_low_supply) and 2.126 to 2.673 us at 1.32 V, with the states settled 1.15 us or more ahead of READY.
+
+## Lower V(VCM) when cold, and int2's CMFB
+
+The longer NRL units lower the NRL replica's level by their V_SG, by about 40 mV when cold, and the head at ss, 105 C, 1.08 V leaves no room to lift the replica back. V(VCM) at ss, -40 C, 1.08 V is now 0.499 V, where it was 0.540 V. int2 takes the same V(VCM) for its CMFB reference, and its first-cut CMFB tail (XMCT, 2.5u/4u with no degeneration, under XMR at V(VCM)) then has too little V_DS. The cmfb bench at slow (`signoff sim signoff/drytrim.toml cmfb --corner slow --samples 0`, schematic) gives 53.7 deg for int1 but stops for int2, whose CM loop gain stays below unity (-3 dB at 100 Hz). The same cmfb2 deck with int1's XRA cut to 52 kohm, which lifts V(VCM) by about 25 mV (plain ngspice run, schematic, for the diagnosis only), gives int2 31 dB of loop gain and 68.7 deg. int2's CMFB tail needs room at about 0.50 V of V(VCM) at ss, -40 C, or int1's common-mode reference needs a level that rises when cold (a PTAT head-room term in place of XRA's fixed I R) before this closes. At fast the cmfb bench gives 45.7 deg (int1) and 57.5 deg (int2), and at tt 49.7 and 58.3 deg.
