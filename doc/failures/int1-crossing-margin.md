@@ -39,4 +39,4 @@ The reference's supply_good compares V(VCM) against a trip of about 0.500 V, and
 
 ## Lower V(VCM) when cold, and int2's CMFB
 
-The longer NRL units lower the NRL replica's level by their V_SG, by about 40 mV when cold, and the head at ss, 105 C, 1.08 V leaves no room to lift the replica back. V(VCM) at ss, -40 C, 1.08 V is now 0.499 V, where it was 0.540 V. int2 takes the same V(VCM) for its CMFB reference, and its first-cut CMFB tail (XMCT, 2.5u/4u with no degeneration, under XMR at V(VCM)) then has too little V_DS. The cmfb bench at slow (`signoff sim signoff/drytrim.toml cmfb --corner slow --samples 0`, schematic) gives 53.7 deg for int1 but stops for int2, whose CM loop gain stays below unity (-3 dB at 100 Hz). The same cmfb2 deck with int1's XRA cut to 52 kohm, which lifts V(VCM) by about 25 mV (plain ngspice run, schematic, for the diagnosis only), gives int2 31 dB of loop gain and 68.7 deg. int2's CMFB tail needs room at about 0.50 V of V(VCM) at ss, -40 C, or int1's common-mode reference needs a level that rises when cold (a PTAT head-room term in place of XRA's fixed I R) before this closes. At fast the cmfb bench gives 45.7 deg (int1) and 57.5 deg (int2), and at tt 49.7 and 58.3 deg.
+The longer NRL units lower the NRL replica's level by their V_SG, by about 40 mV when cold, and the head at ss, 105 C, 1.08 V leaves no room to lift the replica back. V(VCM) at ss, -40 C, 1.08 V is now 0.499 V, where it was 0.540 V. int2 takes the same V(VCM) for its CMFB reference, and its first-cut CMFB tail (XMCT, 2.5u/4u with no degeneration, under XMR at V(VCM)) then has too little V_DS. The cmfb bench at slow (`signoff sim signoff/drytrim.toml cmfb --corner slow --samples 0`, schematic) gives 53.7 deg for int1 but stops for int2, whose CM loop gain stays below unity (about -117 dB at 100 Hz, so the loop is broken rather than short of gain). The same cmfb2 deck with int1's XRA cut to 52 kohm, which lifts V(VCM) by about 25 mV (plain ngspice run, schematic, for the diagnosis only), gives int2 31 dB of loop gain and 68.7 deg. int2's CMFB tail needs room at about 0.50 V of V(VCM) at ss, -40 C, or int1's common-mode reference needs a level that rises when cold (a PTAT head-room term in place of XRA's fixed I R) before this closes. At fast the cmfb bench gives 45.7 deg (int1) and 57.5 deg (int2), and at tt 49.7 and 58.3 deg.
