@@ -54,9 +54,9 @@ XRG2 VDD SG2 VSS rppd w=2u l=62u b=0 ; as XRG1
 * PMOS cascodes and their bias, C unit 5u/1u at 0.625 uA
 XMC1 OUTN PCG DN VDD sg13_lv_pmos w=40u l=1u ng=8 as=7.5p ad=7.5p ps=53u pd=53u ; eight C units, 5 uA
 XMC2 OUTP PCG DP VDD sg13_lv_pmos w=40u l=1u ng=8 as=7.5p ad=7.5p ps=53u pd=53u ; as MC1
-XRFC VDD FC VSS rppd w=2u l=831u b=0 ; 108 kohm, sets the fold node about 0.28 V below VDD so that the PMOS cascode keeps its room at ff, 105 C
+XRFC VDD FC VSS rppd w=2u l=846u b=0 ; 110 kohm, sets the fold node about 0.28 V below VDD so that the PMOS cascode keeps its room at ff, 105 C
 XMCR PCG PCG FC VDD sg13_lv_pmos w=20u l=1u ng=4 as=4.5p ad=4.5p ps=31.8u pd=31.8u ; cascode replica, four C units at 2.5 uA
-XRGC PCG GC VSS rppd w=2u l=215u b=0 ; 28 kohm, fold-edge reference less the margins
+XRGC PCG GC VSS rppd w=2u l=277u b=0 ; 36 kohm, fold-edge reference less the margins
 
 * NMOS cascodes and their bias, K unit 5u/1u at 0.625 uA
 XMK1 OUTP NCG KP VSS sg13_lv_nmos w=40u l=1u ng=8 as=7.5p ad=7.5p ps=53u pd=53u ; eight K units, 5 uA
@@ -65,8 +65,8 @@ XMKR NCG NCG KR VSS sg13_lv_nmos w=1.25u l=1u ng=1 as=0.375p ad=0.375p ps=3.1u p
 XRKR KR VSS VSS rppd w=2u l=420u b=0 ; 54.6 kohm
 
 * output common-mode reference, the lower of the NRL and fold edges
-XRA VDD HA VSS rppd w=2u l=716u b=0 ; 93 kohm, head room and half-swing below VDD
-XMAR VCM VCM HA HA sg13_lv_pmos w=28.8u l=40u ng=48 as=4.5p ad=4.5p ps=45u pd=45u ; NRL replica, 96 NRL units (48 fingers of two) at about twice their current density
+XRA VDD HA VSS rppd w=2u l=985u b=0 ; 128 kohm, head room and half-swing below VDD
+XMAR VCM VCM HA HA sg13_lv_pmos w=48u l=16u ng=96 as=7.35p ad=7.35p ps=78.4u pd=78.4u ; NRL replica, 96 NRL units at about twice their current density, bulk on the source
 XMCL VSS GC VCM VCM sg13_lv_pmos w=20u l=1u ng=4 as=4.5p ad=4.5p ps=31.8u pd=31.8u ; four C units, pulls VCM down to the fold edge where that edge is lower
 
 * CMFB
@@ -76,7 +76,7 @@ XMR PC VCM CT VSS sg13_lv_nmos w=75u l=2u ng=15 as=12.75p ad=12.75p ps=90.1u pd=
 XMPC PC PC SPC VDD sg13_lv_pmos w=20u l=2u ng=4 as=4.5p ad=4.5p ps=31.8u pd=31.8u ; CMFB diode, four G units; 2 um keeps the PC pole well above the loop's unity gain
 XRPC VDD SPC VSS rppd w=2u l=123u b=0 ; 16 kohm
 
-* negative-resistance load, NRL unit 0.3u/40u
+* negative-resistance load, NRL unit 0.5u/16u
 XM9A H9A VA VDD VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; head, stack of sixteen R units in weak inversion, so that the 16 codes bracket r0 with G_p near 30 nS
 XM9B H9B VA H9A VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; as XM9A
 XM9C H9C VA H9B VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; as XM9A
@@ -93,10 +93,10 @@ XM9M H9M VA H9L VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6
 XM9N H9N VA H9M VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; as XM9A
 XM9O H9O VA H9N VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; as XM9A
 XM9P H VA H9O VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; as XM9A
-XM5 OUTP OUTP H H sg13_lv_pmos w=0.3u l=40u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u ; diode, one NRL unit; the low W/L holds V_SG, and so the cross pair's V_SD at the x1 peak, above V_DSAT at ff and 105 C
-XM6 OUTN OUTN H H sg13_lv_pmos w=0.3u l=40u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u ; as M5
-XM7 OUTP OUTN H H sg13_lv_pmos w=0.9u l=40u ng=3 as=0.18p ad=0.18p ps=2.4u pd=2.4u ; cross-coupled, three NRL units
-XM8 OUTN OUTP H H sg13_lv_pmos w=0.9u l=40u ng=3 as=0.18p ad=0.18p ps=2.4u pd=2.4u ; as M7
+XM5 OUTP OUTP H VDD sg13_lv_pmos w=0.5u l=16u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; diode, one NRL unit; bulk on VDD so that the body effect lifts V_SG, and with it the cross pair's V_SD at the x1 peak, most where the head drops most (ff, 105 C)
+XM6 OUTN OUTN H VDD sg13_lv_pmos w=0.5u l=16u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; as M5
+XM7 OUTP OUTN H VDD sg13_lv_pmos w=1.5u l=16u ng=3 as=0.3p ad=0.3p ps=3.2u pd=3.2u ; cross-coupled, three NRL units, bulk on VDD as M5
+XM8 OUTN OUTP H VDD sg13_lv_pmos w=1.5u l=16u ng=3 as=0.3p ad=0.3p ps=3.2u pd=3.2u ; as M7
 
 * integration capacitor
 XC1A OUTP OUTN cap_cmim w=49.7u l=49.7u ; 3.7 pF half, C1 of 10.4 pF with the common-mode pair
