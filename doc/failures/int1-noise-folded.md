@@ -4,7 +4,7 @@ The int1 bench's .noise run gives 97.1 uV at tt (thermal 38.3 uV, flicker 89.2 u
 
 ## Where the noise comes from
 
-A plain ngspice run of the bench's noise deck at tt, code 6 and the netlist before the headroom changes, with per-device output (`noise v(nsense) VIP dec 20 1 50k 1`, then `setplot noise2` and `print all`), integrated 95.7 uV over 1 Hz to 50 kHz. The same run with the present netlist at its code 8 gave 95.8 uV, with every part below within 0.1 uV. The per-device parts, referred to the input, add up by cell as follows:
+A plain ngspice run of the bench's noise deck at tt, code 6 and the netlist before the headroom changes, with per-device output (`noise v(nsense) VIP dec 20 1 50k 1`, then `setplot noise2` and `print all`), integrated 95.7 uV over 1 Hz to 50 kHz. The same run with the present netlist at its code 6 gave 95.8 uV, with every part below within 0.1 uV. The per-device parts, referred to the input, add up by cell as follows:
 
 | Cell | Total (uV) | Flicker (uV) | Share of the power |
 |---|---|---|---|
