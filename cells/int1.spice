@@ -99,10 +99,10 @@ XM7 OUTP OUTN H VDD sg13_lv_pmos w=1.5u l=16u ng=3 as=0.3p ad=0.3p ps=3.2u pd=3.
 XM8 OUTN OUTP H VDD sg13_lv_pmos w=1.5u l=16u ng=3 as=0.3p ad=0.3p ps=3.2u pd=3.2u ; as M7
 
 * integration capacitor
-XC1A OUTP OUTN cap_cmim w=49.7u l=49.7u ; 3.7 pF half, C1 of 10.4 pF with the common-mode pair
-XC1B OUTN OUTP cap_cmim w=49.7u l=49.7u ; anti-parallel half
-XCCP OUTP VSS cap_cmim w=63.2u l=63.2u ; 6 pF common-mode load, holds the CMFB unity gain near 2 MHz, below the PC and fold-node poles
-XCCN OUTN VSS cap_cmim w=63.2u l=63.2u ; as XCCP
+XC1A OUTP OUTN cap_cmim w=47.6u l=47.6u ; 3.4 pF half, C1 of 10.4 pF with the common-mode pair
+XC1B OUTN OUTP cap_cmim w=47.6u l=47.6u ; anti-parallel half
+XCCP OUTP VSS cap_cmim w=69.3u l=69.3u ; 7.2 pF common-mode load, holds the CMFB unity gain near 2 MHz, below the PC and fold-node poles
+XCCN OUTN VSS cap_cmim w=69.3u l=69.3u ; as XCCP
 
 * reset switch
 XMRN OUTP RST OUTN VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; long channel keeps the off leak far below G_p

@@ -23,4 +23,4 @@ the int1 bench's circuit on the schematic, outside signoff) gave the offset for 
 | 25u, five units | -8.2 (ss, 27 C, 1.08 V) | +0.9 | +15.2 (ff, 105 C, 1.32 V) |
 | 15u, three units | -34.1 (ss, 105 C, 1.08 V) | -19.8 | -10.4 (ff, 105 C, 1.32 V) |
 
-The sense pair and XMR were later made three times as wide at the same 5:8 ratio, which lowers the sense V_GS and leaves the CMFB tail its room at ss, -40 C, 1.08 V (see the note on the margins at 105 C and 1.08 V). The cmfb bench at tt then gave 49.7 deg (`signoff sim signoff/drytrim.toml cmfb --corner tt --samples 0`, schematic).
+The sense pair and XMR were later made three times as wide at the same 5:8 ratio, which lowers the sense V_GS and leaves the CMFB tail its room at ss, -40 C, 1.08 V (see the note on the margins at 105 C and 1.08 V).

@@ -36,7 +36,7 @@ The row is met at every corner. The fold source at ss and 105 C and the sink and
 
 ## READY at ff, 105 C, 1.08 V
 
-The reference's supply_good compares V(VCM) against a trip of about 0.500 V, and V(VCM) was 0.484 V at ff, 105 C and 1.08 V, so READY never rose in the wake bench there. With V(VCM) now at 0.524 V at that crossing, the wake bench at fast (`signoff sim signoff/drytrim.toml wake --corner fast --samples 0`, schematic, after `make seq`) gave READY 2.673 us after PD fell at 1.08 V (own_wake_fast_low_supply) and 2.126 to 2.673 us at 1.32 V, with the states settled 1.15 us or more ahead of READY.
+The reference's supply_good compares V(VCM) against a trip of about 0.500 V, and V(VCM) was 0.484 V at ff, 105 C and 1.08 V, so READY never rose in the wake bench there. With V(VCM) now at 0.527 V at that crossing, the wake bench at fast (`signoff sim signoff/drytrim.toml wake --corner fast --samples 0 -j 1`, schematic, after `make seq`, run before the common-mode capacitors went to 7.2 pF) gave READY 2.673 us after PD fell at 1.08 V (own_wake_fast_low_supply) and 2.126 to 2.673 us at 1.32 V, with the states settled 1.18 us or more ahead of READY. Attempt 5 gave the same READY times.
 
 ## Attempt 5 and int2's CMFB
 
