@@ -45,20 +45,30 @@ Each edge is the output common-mode level at which the named stack has exactly 2
 | ff, -40 C | 0.700 | 0.624 | 0.373 | 0.384 | 0.384 to 0.624 |
 | ff, 105 C | 0.599 | 0.678 | 0.479 | 0.324 | 0.479 to 0.599 |
 
-At 1.32 V the top edges rise by 0.24 V and the bottoms stay, so every window at 1.32 V is wider than its 1.08 V twin. The NRL edge binds when cold and the fold edge when hot. The narrowest window is ss, -40 C at 1.08 V (55 mV), where int2's pair and tail set the bottom.
+At 1.32 V the top edges rise by 0.24 V and the bottoms stay, so every window at 1.32 V is wider than its 1.08 V twin. The NRL edge binds when cold and the fold edge when hot.
+
+The NRL's own devices are not in these edges. The cross pair's V_SD at the x1 peak is the diode's V_SG less the 75 mV differential peak, so it needs V_SG of at least its vdss plus 100 mV whatever the common mode. With the bulk on the head node, as in the rows above, V_SG at ff, 105 C is 0.210 V against 0.135 + 0.100 V. The NRL units therefore have their bulk on VDD. The body effect then raises V_SG by about (n - 1) times the head's drop, which is largest where V_SG is smallest (ff, 105 C) and smallest at ss, -40 C. The NRL replica keeps its bulk on its own source, so V(VCM) does not follow that rise and the head keeps its room when cold.
 
 ## How the common mode is chosen
 
 int1 drives VCM with the level that its CMFB holds the outputs at. VCM is the lower of two replicas:
 
-- NRL replica: a PMOS diode of 96 NRL units (XMAR, bulk on its source like the NRL) at 0.625 uA under 128 kohm from VDD, so VCM = VDD - I R - V_SG,NRL. It runs at about twice the NRL's current density, which keeps it in the same region as the NRL units.
-- fold-plus-cascode replica: the PMOS cascode bias string sets the fold nodes at VDD - 0.31 V through a cascode replica (XMCR). A further 44 kohm below its gate (GC) drives the clamp XMCL, a PMOS follower from VCM to VSS, which pulls VCM down wherever the fold edge less about 30 mV is below the NRL replica.
+- NRL replica: a PMOS diode of 96 NRL units (XMAR, bulk on its source) at 0.625 uA under 128 kohm from VDD, so VCM = VDD - I R - V_SG,NRL. It runs at about twice the NRL's current density, which keeps it in the same region as the NRL units.
+- fold-plus-cascode replica: the PMOS cascode bias string sets the fold nodes about 0.28 V below VDD through a cascode replica (XMCR). A further 36 kohm below its gate (GC) drives the clamp XMCL, a PMOS follower from VCM to VSS, which pulls VCM down wherever the fold edge less the margins is below the NRL replica.
 
-The NMOS cascode gate comes from a replica at about 13 times the cascode's current density over 57 kohm, so the sink's V_DS rises with temperature as its vdss does.
+The NMOS cascode gate comes from a replica at about 13 times the cascode's current density over 54.6 kohm, so the sink's V_DS rises with temperature as its vdss does.
 
 ## Margins in the schematic
 
-The int1 bench prints the least margin of every stacked device with the peaks forced at its corner (margin_mv) and over the four temperature and supply extremes of the corner's process (margin_cross_mv). A run of all 12 crossings of the schematic at code 8, with the step level and both peaks forced, gave a least margin of 25 mV (PMOS cascode, ff, 105 C, 1.08 V) and V(VCM) from 0.483 V (ff, 105 C, 1.08 V) to 0.757 V (ss, -40 C, 1.32 V). That run still had the first cut's int2, whose telescopic pair does not fit the window above, so int2's own margins are not part of it.
+The int1 bench prints the least margin of every stacked device with the peaks forced at its corner (margin_mv) and over the four temperature and supply extremes of the corner's process with the 27 C code held (margin_cross_mv). The bench runs of the schematic (`signoff sim signoff/drytrim.toml int1 --corner C --samples 0`) give:
+
+| Corner | Code | margin_cross_mv | Where it binds | V(VCM) over the four extremes |
+|---|---|---|---|---|
+| tt | 6 | 31.7 | sink XMS1 at 105 C, 1.08 V | 0.539 to 0.779 V |
+| slow | 6 | 26.5 | fold source XMF2 at 105 C, 1.08 V | 0.535 to 0.758 V |
+| fast | 5 | 28.1 | sink XMS1 at 105 C, 1.08 V | 0.527 to 0.799 V |
+
+At fast the PMOS cascode XMC1 has 33.5 mV at 105 C and 1.32 V, so V(VCM) at 105 C has little room left to move at either process corner. int2's margins are printed by its own bench and are not part of these figures.
 
 # int2 headroom
 
