@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """int1 layout generator"""
 
+import fnmatch
 import math
 import re
 import sys
@@ -8,6 +9,23 @@ from pathlib import Path
 
 KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "cap_cmim": "cmim"}
 ORDER = ["nmos", "pmos", "rppd", "cmim"]
+TAPS = {"nmos": "ptap1", "pmos": "ntap1", "rppd": "ptap1"}  # the guard ring of a matched group; a MIM row has none
+
+# Matched groups. Each is drawn inside its own guard ring, its members nested about one centre, the first innermost.
+# Two twins of one size are drawn common-centroid; the units of any other member are split evenly to the two sides.
+# Names are fnmatch patterns, and absent devices are left out.
+GROUPS = [
+    [("XM1", "XM2")],                                 # input pair
+    [("XMB",), ("XMT1", "XMT2")],                     # pair tails about their bias diode
+    [("XMKR",), ("XMS1", "XMS2"), ("XMK1", "XMK2")],  # output sinks and their cascodes, about the cascode replica
+    [("XMR",), ("XMSP", "XMSN")],                     # CMFB sense pair about its reference side
+    [("XMF1", "XMF2"), ("XMG1", "XMG2")],             # fold sources and their CMFB shares
+    [("XMCR",), ("XMC1", "XMC2")],                    # PMOS cascodes about their replica
+    [("XM5", "XM6"), ("XM7", "XM8"), ("XM9?",)],      # NRL diodes and cross pair, between the halves of the head stack
+    [("XRD1", "XRD2")], [("XRT1", "XRT2")], [("XRS1", "XRS2")],  # degeneration, tail and sink resistors
+    [("XRF1", "XRF2")], [("XRG1", "XRG2")], [("XRP1", "XRP2")],  # fold, CMFB-share and bias-string resistors
+    [("XC1A", "XC1B"), ("XCCP", "XCCN")],             # C1's anti-parallel halves inside the common-mode pair
+]
 
 # Placement, in um
 ROW_WIDTH = 420.0
@@ -19,6 +37,9 @@ WIRE = 0.3
 VIA = 0.19
 BUS_PITCH = 0.8
 RING_MARGIN = 4.0
+GAP = {"nmos": 1.5, "pmos": 1.5, "rppd": 1.5, "cmim": 6.0}  # between units; a PMOS unit with its own well takes 4.5
+RING_SPACE = 1.5  # from a guard ring's inner edge to the units
+BLOCK_GAP = 3.5   # between the guard rings of one row
 
 # GDS layers of SG13G2
 LAYERS = {
@@ -99,11 +120,15 @@ def snap(number):
     return round(round(number / GRID) * GRID, 6)
 
 
-def segments(length):
-    """Equal series segments of a resistor body, each on the grid and at most SEGMENT_MAX, summing to length."""
+def segments(length, even=False):
+    """Equal series segments of a resistor body, each on the grid and at most SEGMENT_MAX, summing to length.
+
+    A resistor of a matched pair takes an even count, two or more, so that its segments can be placed ABBA."""
     if length <= 0:
         raise NetlistError(f"resistor length {length} is not positive")
     count = max(1, math.ceil(length / SEGMENT_MAX - 1e-9))
+    if even:
+        count = max(2, count + count % 2)
     piece = snap(length / count)
     parts = [piece] * (count - 1)
     parts.append(snap(length - piece * (count - 1)))
@@ -119,6 +144,95 @@ def units(width_um, length_um, fingers):
         if fingers % count == 0 and (fingers // count) * pitch + 0.3 <= UNIT_WIDTH:
             return [(snap(width_um / count), fingers // count)] * count
     return [(snap(width_um / fingers), 1)] * fingers
+
+
+def pair_units(width_um, length_um, fingers):
+    """Equal units of one twin of a matched pair: four if the fingers allow, else two, else one finger each."""
+    pitch = length_um + 0.38
+    counts = [n for n in range(1, fingers + 1) if fingers % n == 0 and (fingers // n) * pitch + 0.3 <= UNIT_WIDTH]
+    counts = counts or [fingers]
+    count = next((n for n in counts if n % 4 == 0), next((n for n in counts if n % 2 == 0), counts[-1]))
+    return [(snap(width_um / count), fingers // count)] * count
+
+
+def common_centroid(count):
+    """Order of two twins' units, count each, as A and B: ABBA and BAAB blocks in turn, so that the two centroids
+    coincide (and, for a multiple of four, their second moments too). An odd count puts one AB in the middle."""
+    order = "".join("ABBA" if block % 2 == 0 else "BAAB" for block in range(count // 2))
+    if count % 2:
+        order = order[:len(order) // 2] + "AB" + order[len(order) // 2:]
+    return order
+
+
+def nest(inner, outer):
+    """The outer sequence split at its middle, wrapped around the inner one."""
+    half = len(outer) // 2
+    return outer[:half] + inner + outer[half:]
+
+
+def sizes_of(kind, parameters):
+    """A device's sizes in um, with the finger count of a MOS."""
+    width, length = value(parameters["w"]) * 1e6, value(parameters["l"]) * 1e6
+    return (width, length, int(parameters["ng"])) if kind in ("nmos", "pmos") else (width, length)
+
+
+def pieces(device):
+    """Entries (kind, nets, sizes) of one device drawn alone: MOS units, one resistor or one capacitor."""
+    _, kind, nets, parameters = device
+    sizes = sizes_of(kind, parameters)
+    if kind in ("nmos", "pmos"):
+        return [(kind, nets, (width, sizes[1], fingers)) for width, fingers in units(*sizes)]
+    return [(kind, nets, sizes)]
+
+
+def twin_parts(device):
+    """Equal entries of one twin of a matched pair: MOS units, resistor segments in series joined through
+    nets of their own (NAME_1, ...), or two halves of a capacitor side by side."""
+    name, kind, nets, parameters = device
+    sizes = sizes_of(kind, parameters)
+    if kind in ("nmos", "pmos"):
+        return [(kind, nets, (width, sizes[1], fingers)) for width, fingers in pair_units(*sizes)]
+    width, length = sizes
+    if kind == "rppd":
+        parts = segments(length, even=True)
+        chain = [nets[0]] + [f"{name}_{k}" for k in range(1, len(parts))] + [nets[1]]
+        return [(kind, [chain[k], chain[k + 1], nets[2]], (width, part)) for k, part in enumerate(parts)]
+    return [(kind, nets, (snap(width / 2), length))] * 2
+
+
+def member_order(found):
+    """Entries of one member of a group: two twins of one size common-centroid, else one device after another."""
+    if len(found) == 2 and found[0][1] == found[1][1] and (
+            sizes_of(found[0][1], found[0][3]) == sizes_of(found[1][1], found[1][3])):
+        parts = [iter(twin_parts(device)) for device in found]
+        order = common_centroid(len(twin_parts(found[0])))
+        return [next(parts[letter == "B"]) for letter in order]
+    return [entry for device in found for entry in pieces(device)]
+
+
+def group_entries(group, devices, used):
+    """A matched group's entries in placement order, its members nested about one centre. Marks the devices used."""
+    order = []
+    for patterns in group:
+        found = [device for pattern in patterns for device in devices
+                 if fnmatch.fnmatchcase(device[0].upper(), pattern) and device[0].upper() not in used]
+        used.update(device[0].upper() for device in found)
+        if found:
+            order = nest(order, member_order(found))
+    if len({kind for kind, _, _ in order}) > 1:
+        raise NetlistError(f"the matched group {group} mixes kinds of device")
+    return order
+
+
+def footprint(kind, sizes, tapped=False):
+    """Width and height of one unit as the row placer counts them, before the gap to the next."""
+    if kind in ("nmos", "pmos"):
+        width, length, fingers = sizes
+        return fingers * (length + 0.38) + 0.3 + 4.0 + (1.5 if tapped else 0.0), width / fingers + 2.2
+    width, length = sizes
+    if kind == "rppd":
+        return len(segments(length)) * (width + 1.6) + 1.0, max(segments(length)) + 0.7
+    return width + 6.0, length + 1.0
 
 
 def partner(name):
@@ -205,8 +319,9 @@ class Drawing:
         self.straps.append((net, x, y, "Metal2"))
 
 
-def draw_mos(drawing, kind, nets, width, length, fingers, x0, y0):
-    """One MOS unit with its gate strap, S and D bars and, for PMOS, its well tap. Returns the right edge."""
+def draw_mos(drawing, kind, nets, width, length, fingers, x0, y0, tapped=True):
+    """One MOS unit with its gate strap, S and D bars and, for a tapped PMOS, its own well and tap.
+    Returns the right edge."""
     drain, gate, source, body = nets
     finger = width / fingers
     pitch = length + 0.38
@@ -244,13 +359,13 @@ def draw_mos(drawing, kind, nets, width, length, fingers, x0, y0):
     drawing.via1_up(drain, drain_x, drain_y)
     edge = drain_x + 0.5
 
-    # tap the well along the whole unit, below the source bar
-    if kind == "pmos":
+    # tap the well along the whole unit, below the source bar, unless a guard ring taps a shared well
+    if kind == "pmos" and tapped:
         tap_left = x0 - 1.4
         drawing.pcell("ntap1", {"w": um(edge - tap_left), "l": "1u"}, tap_left, y0 - 2.5)
         drawing.via1_up(body, x0 - 0.9, y0 - 2.0)
         drawing.box("NWell", tap_left - 0.5, y0 - 3.0, edge + 0.5, y0 + finger + 2.1)
-    elif body != "VSS":
+    elif kind == "nmos" and body != "VSS":
         raise NetlistError(f"an NMOS body on {body}; only VSS is tied here")
     return edge
 
@@ -293,6 +408,55 @@ def draw_cap(drawing, nets, width, length, x0, y0):
     return x0 + width + 0.6
 
 
+def draw_entry(drawing, entry, x, y, tapped):
+    """One unit of any kind at x, y. Returns its right edge."""
+    kind, nets, sizes = entry
+    if kind in ("nmos", "pmos"):
+        return draw_mos(drawing, kind, nets, *sizes, x, y, tapped)
+    if kind == "rppd":
+        return draw_resistor(drawing, nets, *sizes, x, y)
+    return draw_cap(drawing, nets, *sizes, x, y)
+
+
+def ring(drawing, tap, left, bottom, right, top):
+    """A tie ring 1 um wide whose outer edge is the box given: four tap PCells under one Metal1 frame.
+
+    The side segments stop 0.4 um short of the top and bottom ones, because their end contacts can otherwise
+    fall within the contact space of those segments."""
+    drawing.pcell(tap, {"w": um(right - left), "l": "1u"}, left, bottom)
+    drawing.pcell(tap, {"w": um(right - left), "l": "1u"}, left, top - 1.0)
+    drawing.pcell(tap, {"w": "1u", "l": um(top - bottom - 2.8)}, left, bottom + 1.4)
+    drawing.pcell(tap, {"w": "1u", "l": um(top - bottom - 2.8)}, right - 1.0, bottom + 1.4)
+    inset = 0.08
+    drawing.box("Metal1", left + inset, bottom + inset, right - inset, bottom + 1.0 - inset)
+    drawing.box("Metal1", left + inset, top - 1.0 + inset, right - inset, top - inset)
+    drawing.box("Metal1", left + inset, bottom + inset, left + 1.0 - inset, top - inset)
+    drawing.box("Metal1", right - 1.0 + inset, bottom + inset, right - inset, top - inset)
+
+
+def guard_ring(drawing, kind, net, left, bottom, right, top):
+    """A matched group's guard ring, strapped to its net at the top left; a PMOS group's ring taps one well."""
+    ring(drawing, TAPS[kind], left, bottom, right, top)
+    drawing.via1_up(net, left + 0.5, top - 0.5)
+    if kind == "pmos":
+        drawing.box("NWell", left - 0.5, bottom - 0.5, right + 0.5, top + 0.5)
+
+
+def pack(blocks, kind, ringed):
+    """Blocks of entries in rows no wider than ROW_WIDTH where they allow, as (kind, ringed, [block, ...])."""
+    tapped = kind == "pmos" and not ringed
+    rows, row, x = [], [], 0.0
+    for block in blocks:
+        width = sum(footprint(entry[0], entry[2], tapped)[0] + GAP[kind] + (3.0 if tapped else 0.0) for entry in block)
+        width += 2 * (1.0 + RING_SPACE) + BLOCK_GAP if ringed and kind in TAPS else 0.0
+        if row and x + width > ROW_WIDTH:
+            rows.append((kind, ringed, row))
+            row, x = [], 0.0
+        row.append(block)
+        x += width
+    return rows + ([(kind, ringed, row)] if row else [])
+
+
 def stack(drawing, x, y, source):
     """Vias from a strap's layer down to the Metal3 track at (x, y)."""
     if source == "Metal2":
@@ -313,7 +477,7 @@ def draw(netlist, gds, pya):
     ports, devices = read_subckt(netlist, "int1")
     drawing = Drawing(pya)
 
-    # collect the nets for the bus
+    # collect the nets for the bus; the joints inside a resistor get local tracks only
     nets = list(ports)
     for _, kind, device_nets, _ in devices:
         for net in device_nets:
@@ -322,89 +486,71 @@ def draw(netlist, gds, pya):
     bus_x = {net: 2.0 + index * BUS_PITCH for index, net in enumerate(nets)}
     row_left = 2.0 + len(nets) * BUS_PITCH + 3.0
 
-    # sort the devices into rows by kind
+    # sort the devices into rows by kind: the matched groups in their rings, then the rest
+    used = set()
+    groups = [entries for entries in (group_entries(group, devices, used) for group in GROUPS) if entries]
     rows = []
     for kind in ORDER:
-        items = [device for device in devices if device[1] == kind]
-        row = []
-        x = 0.0
+        rows += pack([entries for entries in groups if entries[0][0] == kind], kind, True)
+        items = [device for device in devices if device[1] == kind and device[0].upper() not in used]
         if kind in ("nmos", "pmos"):
-            for unit_width, length, fingers, device_nets in interleave(items):
-                size = fingers * (length + 0.38) + 0.3 + 4.0 + (1.5 if kind == "pmos" else 0.0)
-                entry = (kind, device_nets, (unit_width, length, fingers), size)
-                if x + size > ROW_WIDTH and row:
-                    rows.append(row)
-                    row, x = [], 0.0
-                row.append(entry)
-                x += size + (4.5 if kind == "pmos" else 1.5)
+            entries = [(kind, device_nets, (width, length, fingers))
+                       for width, length, fingers, device_nets in interleave(items)]
         else:
-            for name, _, device_nets, parameters in items:
-                width, length = value(parameters["w"]) * 1e6, value(parameters["l"]) * 1e6
-                size = len(segments(length)) * (width + 1.6) + 1.0 if kind == "rppd" else width + 6.0
-                entry = (kind, device_nets, (width, length), size)
-                if x + size > ROW_WIDTH and row:
-                    rows.append(row)
-                    row, x = [], 0.0
-                row.append(entry)
-                x += size + 1.5
-        if row:
-            rows.append(row)
+            entries = [entry for device in items for entry in pieces(device)]
+        rows += pack([[entry] for entry in entries], kind, False)
 
     # place each row with its channel above
     y = 0.0
     track_ys = {}
     span = 0.0
-    for row in rows:
-        kind = row[0][0]
+    for kind, ringed, blocks in rows:
         start = len(drawing.straps)
-        if kind == "nmos":
-            tie_left = row_left - 1.5
-            bottom = y + 1.2
-            y_device = bottom + 2.2
-        elif kind == "pmos":
-            y_device = y + 3.5
-        elif kind == "rppd":
-            y_device = y + 1.0
+        tapped = kind == "pmos" and not ringed
+        guarded = ringed and kind in TAPS
+        height = max(footprint(entry[0], entry[2])[1] for block in blocks for entry in block)
+        if guarded:
+            y_device = y + 1.0 + RING_SPACE + 1.1
         else:
-            y_device = y + 1.2
+            y_device = y + {"nmos": 3.4, "pmos": 3.5, "rppd": 1.0, "cmim": 1.2}[kind]
         x = row_left
-        height = 0.0
-        for entry_kind, device_nets, sizes, size in row:
-            if entry_kind in ("nmos", "pmos"):
-                width, length, fingers = sizes
-                edge = draw_mos(drawing, entry_kind, device_nets, width, length, fingers, x, y_device)
-                height = max(height, width / fingers + 2.2)
-                x = edge + (4.5 if entry_kind == "pmos" else 1.5)
-            elif entry_kind == "rppd":
-                width, length = sizes
-                edge = draw_resistor(drawing, device_nets, width, length, x, y_device)
-                height = max(height, max(segments(length)) + 0.7)
-                x = edge + 1.5
-            else:
-                width, length = sizes
-                edge = draw_cap(drawing, device_nets, width, length, x, y_device)
-                height = max(height, length + 1.0)
-                x = edge + 6.0
+        for block in blocks:
+            left = x
+            x += 1.0 + RING_SPACE if guarded else 0.0
+            for entry in block:
+                edge = draw_entry(drawing, entry, x, y_device, tapped)
+                x = edge + GAP[kind] + (3.0 if tapped else 0.0)
+            if guarded:
+                bodies = {entry[1][-1] for entry in block} if kind == "pmos" else {"VSS"}
+                if len(bodies) > 1:
+                    raise NetlistError(f"a matched PMOS group has bodies on {sorted(bodies)}; one well needs one")
+                right = edge + RING_SPACE - 0.5 + 1.0
+                guard_ring(drawing, kind, bodies.pop(), left, y, right, y_device + height + RING_SPACE + 0.5)
+                x = right + BLOCK_GAP
         span = max(span, x)
 
-        # tie the substrate under an NMOS row
-        if kind == "nmos":
+        # tie the substrate under an NMOS row that has no guard rings
+        if kind == "nmos" and not ringed:
+            tie_left = row_left - 1.5
             drawing.pcell("ptap1", {"w": um(x - tie_left), "l": "1u"}, tie_left, y)
             drawing.via1_up("VSS", row_left - 1.0, y + 0.5)
 
-        # lay one track a net in the channel
+        # lay one track a net in the channel, from the bus or, for a net inside a resistor, between its straps
         row_nets = []
         for net, *_ in drawing.straps[start:]:
             if net not in row_nets:
                 row_nets.append(net)
-        channel = y_device + height + (3.0 if kind == "cmim" else 1.5)
+        channel = y_device + height + (3.0 if kind == "cmim" else 3.5 if guarded else 1.5)
         tracks = {net: channel + index * TRACK_PITCH for index, net in enumerate(row_nets)}
         for net, track_y in tracks.items():
             xs = [strap_x for strap_net, strap_x, _, _ in drawing.straps[start:] if strap_net == net]
-            drawing.box("Metal3", bus_x[net] - WIRE / 2, track_y - WIRE / 2, max(xs) + 0.25, track_y + WIRE / 2)
-            drawing.square("Via3", bus_x[net], track_y, VIA)
-            drawing.square("Metal4", bus_x[net], track_y, 0.39)
-            track_ys.setdefault(net, []).append(track_y)
+            if net in bus_x:
+                drawing.box("Metal3", bus_x[net] - WIRE / 2, track_y - WIRE / 2, max(xs) + 0.25, track_y + WIRE / 2)
+                drawing.square("Via3", bus_x[net], track_y, VIA)
+                drawing.square("Metal4", bus_x[net], track_y, 0.39)
+                track_ys.setdefault(net, []).append(track_y)
+            else:
+                drawing.box("Metal3", min(xs) - 0.25, track_y - WIRE / 2, max(xs) + 0.25, track_y + WIRE / 2)
         for net, strap_x, strap_y, layer in drawing.straps[start:]:
             strap_width = {"Metal2": WIRE, "Metal5": 0.6, "TopMetal1": 1.64}[layer]
             drawing.box(layer, strap_x - strap_width / 2, strap_y - strap_width / 2, strap_x + strap_width / 2,
@@ -415,20 +561,7 @@ def draw(netlist, gds, pya):
     # ring the cell with substrate ties
     ring_left, ring_bottom = -RING_MARGIN, -RING_MARGIN
     ring_right, ring_top = span + RING_MARGIN, y + RING_MARGIN
-    drawing.pcell("ptap1", {"w": um(ring_right - ring_left + 1.0), "l": "1u"}, ring_left - 1.0, ring_bottom - 1.0)
-    drawing.pcell("ptap1", {"w": um(ring_right - ring_left + 1.0), "l": "1u"}, ring_left - 1.0, ring_top)
-    # stop the side segments short of the corners, because their end contacts can otherwise
-    # fall within the contact space of the top and bottom segments
-    side = um(ring_top - ring_bottom - 0.8)
-    drawing.pcell("ptap1", {"w": "1u", "l": side}, ring_left - 1.0, ring_bottom + 0.4)
-    drawing.pcell("ptap1", {"w": "1u", "l": side}, ring_right - 1.0, ring_bottom + 0.4)
-    inner = 0.08
-    outer_left, outer_bottom = ring_left - 1.0 + inner, ring_bottom - 1.0 + inner
-    outer_right, outer_top = ring_right - inner, ring_top + 1.0 - inner
-    drawing.box("Metal1", outer_left, outer_bottom, outer_right, ring_bottom - inner)
-    drawing.box("Metal1", outer_left, ring_top + inner, outer_right, outer_top)
-    drawing.box("Metal1", outer_left, outer_bottom, ring_left - inner, outer_top)
-    drawing.box("Metal1", ring_right - 1.0 + inner, outer_bottom, outer_right, outer_top)
+    ring(drawing, "ptap1", ring_left - 1.0, ring_bottom - 1.0, ring_right, ring_top + 1.0)
     vss_x = bus_x["VSS"]
     ring_y = ring_bottom - 0.5
     drawing.square("Via1", vss_x, ring_y, VIA)

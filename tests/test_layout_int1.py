@@ -131,3 +131,94 @@ def test_unequal_twins_are_not_paired():
     assert [nets[0] for *_, nets in int1.interleave(items)] == ["A", "B"]
     assert [nets[0] for *_, nets in int1.interleave(items[::-1])] == ["B", "A"]
     assert int1.partner("XMSP") == "XMSN" and int1.partner("XM6") == "XM5" and int1.partner("XMB") is None
+
+
+def centroid(order, letter, power=1):
+    return sum(index ** power for index, each in enumerate(order) if each == letter) / order.count(letter)
+
+
+def test_common_centroid_orders():
+    assert int1.common_centroid(2) == "ABBA"
+    assert int1.common_centroid(4) == "ABBABAAB"
+    for count in (2, 4, 6, 8):
+        order = int1.common_centroid(count)
+        assert order.count("A") == order.count("B") == count
+        assert centroid(order, "A") == pytest.approx(centroid(order, "B"))
+        # a nested order keeps both centroids on one centre
+        wrapped = int1.nest("XYZ", order)
+        assert centroid(wrapped, "A") == pytest.approx(centroid(wrapped, "B")) == pytest.approx((len(wrapped) - 1) / 2)
+    # a multiple of four also equalises the second moments, which cancels a quadratic gradient
+    assert centroid("ABBABAAB", "A", 2) == pytest.approx(centroid("ABBABAAB", "B", 2))
+    # an odd count comes as close as one unit allows
+    assert int1.common_centroid(1) == "AB"
+    odd = int1.common_centroid(3)
+    assert abs(centroid(odd, "A") - centroid(odd, "B")) <= 1 / 3 + 1e-9
+
+
+def test_twins_split_into_equal_units():
+    assert int1.pair_units(40.0, 2.0, 8) == [(10.0, 2)] * 4
+    assert int1.pair_units(160.0, 4.0, 32) == [(40.0, 8)] * 4
+    assert int1.pair_units(1.5, 16.0, 3) == [(0.5, 1)] * 3
+    assert int1.pair_units(12.0, 1.0, 6) == [(6.0, 3)] * 2
+    assert int1.segments(31.0, even=True) == [15.5, 15.5]
+    assert len(int1.segments(246.0, even=True)) == 4
+
+
+GROUPED = """* matched groups
+.subckt int1 VDD VSS INP INN DN DP SP SN TAP
+XM1 DN INP SP VSS sg13_lv_nmos w=20u l=1u ng=4
+XM2 DP INN SN VSS sg13_lv_nmos w=20u l=1u ng=4
+XRD1 SP TAP VSS rppd w=2u l=40u b=0
+XRD2 TAP SN VSS rppd w=2u l=40u b=0
+XMF1 DN VSS VDD VDD sg13_lv_pmos w=20u l=2u ng=4
+XMF2 DP VSS VDD VDD sg13_lv_pmos w=20u l=2u ng=4
+XMX TAP TAP VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+.ends int1
+"""
+
+
+def test_group_entries_interleave_a_resistor_pair(tmp_path):
+    _, devices = int1.read_subckt(write(tmp_path, GROUPED), "int1")
+    used = set()
+    entries = int1.group_entries([("XRD1", "XRD2")], devices, used)
+    assert used == {"XRD1", "XRD2"}
+    assert [nets[:2] for _, nets, _ in entries] == [["SP", "XRD1_1"], ["TAP", "XRD2_1"], ["XRD2_1", "SN"],
+                                                   ["XRD1_1", "TAP"]]
+    assert all(sizes == (2.0, 20.0) for _, _, sizes in entries)
+    pair = int1.group_entries([("XM1", "XM2")], devices, used)
+    assert [nets[0] for _, nets, _ in pair] == ["DN", "DP", "DP", "DN", "DP", "DN", "DN", "DP"]
+
+
+def draw_deck(tmp_path, text):
+    klayout = shutil.which("klayout")
+    assert klayout, "klayout is not installed"
+    gds = tmp_path / "int1.gds"
+    environment = dict(os.environ, KLAYOUT_PATH=os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout")
+    done = subprocess.run([klayout, "-zz", "-r", str(ROOT / "layout" / "int1.py"),
+                           "-rd", f"netlist={write(tmp_path, text)}", "-rd", f"gds={gds}"],
+                          capture_output=True, text=True, env=environment, cwd=ROOT)
+    assert done.returncode == 0, done.stderr
+    return kit_rules.load(gds)
+
+
+def test_guard_rings_enclose_their_groups(tmp_path):
+    layout, cell = draw_deck(tmp_path, GROUPED)
+    db = kit_rules.db
+    metal1 = kit_rules.region(layout, cell, kit_rules.METALS["Metal1"])
+    nwell = kit_rules.region(layout, cell, kit_rules.NWELL)
+    gates = kit_rules.region(layout, cell, kit_rules.ACTIV) & kit_rules.region(layout, cell, (5, 0))
+    # the inside of every closed Metal1 frame, the cell's outer ring being the largest
+    insides = sorted((db.Region(db.Polygon(list(polygon.each_point_hull()))) - db.Region(polygon) for polygon in metal1.each()
+                      if polygon.holes() > 0), key=lambda inside: inside.area())
+    outer, rings = insides[-1], insides[:-1]
+    print("ring areas", [ring.area() for ring in rings])
+    assert len(rings) == 3  # the NMOS pair, the resistor pair and the PMOS pair
+    assert (gates - outer).is_empty()
+    # four one-finger units of each twin sit in one ring a pair; the lone NMOS sits in none
+    inside = [gates & ring for ring in rings]
+    assert sorted(region.count() for region in inside) == [0, 8, 8]
+    assert (gates - rings[0] - rings[1] - rings[2]).count() == 1
+    # the PMOS pair's ring lies wholly in one well
+    wells = [ring for ring, region in zip(rings, inside) if not region.is_empty() and (region - nwell).is_empty()]
+    assert len(wells) == 1 and (wells[0] - nwell).is_empty()
+    assert kit_rules.tie_distance(layout, cell) <= kit_rules.TIE_DISTANCE_UM
