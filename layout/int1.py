@@ -394,9 +394,12 @@ def draw_resistor(drawing, nets, width, length, x0, y0):
     first_x, first_bottom, _ = ends[0]
     last_x, last_bottom, last_top = ends[-1]
     last_y = last_bottom if len(parts) % 2 == 0 else last_top
+    # one segment's two straps would meet, so its top one stands 0.8 um to the right on a Metal1 bar
+    shift = 0.8 if len(parts) == 1 else 0.0
     drawing.via1_up(plus, first_x + width / 2, first_bottom)
-    drawing.via1_up(minus, last_x + width / 2 + (0.8 if len(parts) == 1 else 0.0), last_y)
-    return x - 1.6 + 0.5
+    drawing.via1_up(minus, last_x + width / 2 + shift, last_y)
+    drawing.box("Metal1", last_x + width / 2, last_y - 0.195, last_x + width / 2 + shift + 0.195, last_y + 0.195)
+    return max(x - 1.6 + 0.5, last_x + width / 2 + shift + 0.5)
 
 
 def draw_cap(drawing, nets, width, length, x0, y0):

@@ -168,8 +168,8 @@ GROUPED = """* matched groups
 .subckt int1 VDD VSS INP INN DN DP SP SN TAP
 XM1 DN INP SP VSS sg13_lv_nmos w=20u l=1u ng=4
 XM2 DP INN SN VSS sg13_lv_nmos w=20u l=1u ng=4
-XRD1 SP TAP VSS rppd w=2u l=40u b=0
-XRD2 TAP SN VSS rppd w=2u l=40u b=0
+XRD1 SP TAP VSS rppd w=1u l=40u b=0
+XRD2 TAP SN VSS rppd w=1u l=40u b=0
 XMF1 DN VSS VDD VDD sg13_lv_pmos w=20u l=2u ng=4
 XMF2 DP VSS VDD VDD sg13_lv_pmos w=20u l=2u ng=4
 XMX TAP TAP VSS VSS sg13_lv_nmos w=2u l=1u ng=1
@@ -184,7 +184,7 @@ def test_group_entries_interleave_a_resistor_pair(tmp_path):
     assert used == {"XRD1", "XRD2"}
     assert [nets[:2] for _, nets, _ in entries] == [["SP", "XRD1_1"], ["TAP", "XRD2_1"], ["XRD2_1", "SN"],
                                                    ["XRD1_1", "TAP"]]
-    assert all(sizes == (2.0, 20.0) for _, _, sizes in entries)
+    assert all(sizes == (1.0, 20.0) for _, _, sizes in entries)
     pair = int1.group_entries([("XM1", "XM2")], devices, used)
     assert [nets[0] for _, nets, _ in pair] == ["DN", "DP", "DP", "DN", "DP", "DN", "DN", "DP"]
 
@@ -222,3 +222,13 @@ def test_guard_rings_enclose_their_groups(tmp_path):
     wells = [ring for ring, region in zip(rings, inside) if not region.is_empty() and (region - nwell).is_empty()]
     assert len(wells) == 1 and (wells[0] - nwell).is_empty()
     assert kit_rules.tie_distance(layout, cell) <= kit_rules.TIE_DISTANCE_UM
+
+
+def test_every_strap_lands_on_a_contact(tmp_path):
+    # a narrow resistor segment's top strap stands beside its head, and must still reach it on Metal1
+    layout, cell = draw_deck(tmp_path, GROUPED)
+    metal1 = kit_rules.region(layout, cell, kit_rules.METALS["Metal1"])
+    via1 = kit_rules.region(layout, cell, (19, 0))
+    contacts = kit_rules.region(layout, cell, (6, 0))
+    floating = metal1.interacting(via1).not_interacting(contacts)
+    assert floating.is_empty(), f"Metal1 under a Via1 reaches no contact at {floating.bbox()}"
