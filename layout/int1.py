@@ -2,6 +2,7 @@
 """int1 layout generator"""
 
 import fnmatch
+import itertools
 import math
 import re
 import sys
@@ -200,28 +201,64 @@ def twin_parts(device):
     return [(kind, nets, (snap(width / 2), length))] * 2
 
 
-def member_order(found):
-    """Entries of one member of a group: two twins of one size common-centroid, else one device after another."""
-    if len(found) == 2 and found[0][1] == found[1][1] and (
-            sizes_of(found[0][1], found[0][3]) == sizes_of(found[1][1], found[1][3])):
-        parts = [iter(twin_parts(device)) for device in found]
-        order = common_centroid(len(twin_parts(found[0])))
-        return [next(parts[letter == "B"]) for letter in order]
-    return [entry for device in found for entry in pieces(device)]
+def twins(found):
+    """Whether the devices found are two of one kind and one size."""
+    return len(found) == 2 and found[0][1] == found[1][1] and (
+        sizes_of(found[0][1], found[0][3]) == sizes_of(found[1][1], found[1][3]))
+
+
+def centroid(tagged, name):
+    """The centre in um of one device's units along a row of (name, entry), as the row placer spaces them."""
+    x, total, count = 0.0, 0.0, 0
+    for tag, (kind, _, sizes) in tagged:
+        width = footprint(kind, sizes)[0] + GAP[kind]
+        if tag == name:
+            total, count = total + x + width / 2, count + 1
+        x += width
+    return total / count
+
+
+def member_order(found, inner):
+    """Tagged entries (name, entry) of one member of a group nested around the inner ones.
+
+    Two twins of one size are drawn common-centroid. Where their unit count is odd no order makes the centroids
+    meet, so every order of their units is tried, nested as drawn, and the one whose centroids come closest is
+    kept. Any other member is one device after another, split at its middle to the two sides."""
+    if not twins(found):
+        return nest(inner, [(device[0], entry) for device in found for entry in pieces(device)])
+    (a, b), parts = (device[0] for device in found), [twin_parts(device) for device in found]
+    count = len(parts[0])
+    orders = [common_centroid(count)]
+    if count % 2 and count <= 7:
+        orders += ["".join("A" if k in chosen else "B" for k in range(2 * count))
+                   for chosen in itertools.combinations(range(2 * count), count)]
+
+    def arranged(order):
+        taken = {"A": iter(parts[0]), "B": iter(parts[1])}
+        return nest(inner, [(a if letter == "A" else b, next(taken[letter])) for letter in order])
+    return min((arranged(order) for order in orders), key=lambda tagged: abs(centroid(tagged, a) - centroid(tagged, b)))
 
 
 def group_entries(group, devices, used):
-    """A matched group's entries in placement order, its members nested about one centre. Marks the devices used."""
-    order = []
+    """A matched group's tagged entries (name, entry) in placement order, its members nested about one centre.
+    Marks the devices used."""
+    tagged = []
     for patterns in group:
         found = [device for pattern in patterns for device in devices
                  if fnmatch.fnmatchcase(device[0].upper(), pattern) and device[0].upper() not in used]
         used.update(device[0].upper() for device in found)
         if found:
-            order = nest(order, member_order(found))
-    if len({kind for kind, _, _ in order}) > 1:
+            tagged = member_order(found, tagged)
+    if len({entry[0] for _, entry in tagged}) > 1:
         raise NetlistError(f"the matched group {group} mixes kinds of device")
-    return order
+    return tagged
+
+
+def twin_gaps(group, tagged):
+    """The centroid gap in um of each pair that a group names, as {"A/B": gap}."""
+    names = {name.upper(): name for name, _ in tagged}
+    return {f"{names[a]}/{names[b]}": abs(centroid(tagged, names[a]) - centroid(tagged, names[b]))
+            for a, b in (member for member in group if len(member) == 2) if a in names and b in names}
 
 
 def footprint(kind, sizes, tapped=False):
@@ -491,7 +528,9 @@ def draw(netlist, gds, pya):
 
     # sort the devices into rows by kind: the matched groups in their rings, then the rest
     used = set()
-    groups = [entries for entries in (group_entries(group, devices, used) for group in GROUPS) if entries]
+    tagged = [(group, group_entries(group, devices, used)) for group in GROUPS]
+    groups = [[entry for _, entry in entries] for _, entries in tagged if entries]
+    gaps = {pair: gap for group, entries in tagged for pair, gap in twin_gaps(group, entries).items()}
     rows = []
     for kind in ORDER:
         rows += pack([entries for entries in groups if entries[0][0] == kind], kind, True)
@@ -591,6 +630,8 @@ def draw(netlist, gds, pya):
     box = drawing.top.dbbox()
     print(f"int1: {len(devices)} devices in {len(rows)} rows, {box.width():.1f} x {box.height():.1f} um, "
           f"written to {gds}", flush=True)
+    print("int1: centroid gaps of the matched pairs, um: "
+          + ", ".join(f"{pair} {gap:.2f}" for pair, gap in gaps.items()), flush=True)
 
 
 def main():

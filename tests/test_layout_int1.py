@@ -180,13 +180,34 @@ XMX TAP TAP VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 def test_group_entries_interleave_a_resistor_pair(tmp_path):
     _, devices = int1.read_subckt(write(tmp_path, GROUPED), "int1")
     used = set()
-    entries = int1.group_entries([("XRD1", "XRD2")], devices, used)
+    tagged = int1.group_entries([("XRD1", "XRD2")], devices, used)
     assert used == {"XRD1", "XRD2"}
-    assert [nets[:2] for _, nets, _ in entries] == [["SP", "XRD1_1"], ["TAP", "XRD2_1"], ["XRD2_1", "SN"],
-                                                   ["XRD1_1", "TAP"]]
-    assert all(sizes == (1.0, 20.0) for _, _, sizes in entries)
+    assert [name for name, _ in tagged] == ["XRD1", "XRD2", "XRD2", "XRD1"]
+    # each half's segments run in series from its plus to its minus end through nets of its own
+    assert [entry[1][:2] for _, entry in tagged] == [["SP", "XRD1_1"], ["TAP", "XRD2_1"], ["XRD2_1", "SN"],
+                                                    ["XRD1_1", "TAP"]]
+    assert all(entry[2] == (1.0, 20.0) for _, entry in tagged)
     pair = int1.group_entries([("XM1", "XM2")], devices, used)
-    assert [nets[0] for _, nets, _ in pair] == ["DN", "DP", "DP", "DN", "DP", "DN", "DN", "DP"]
+    assert [name for name, _ in pair] == ["XM1", "XM2", "XM2", "XM1", "XM2", "XM1", "XM1", "XM2"]
+    assert int1.twin_gaps([("XM1", "XM2")], pair)["XM1/XM2"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_odd_twins_come_as_close_as_their_units_allow():
+    def twin(name, fingers):
+        return (name, "pmos", ["D", "G", "H", "VDD"], {"w": f"{fingers * 0.5}u", "l": "16u", "ng": str(fingers)})
+    devices = [twin("XM5", 1), twin("XM6", 1), twin("XM7", 3), twin("XM8", 3)]
+    group = [("XM5", "XM6"), ("XM7", "XM8")]
+    tagged = int1.group_entries(group, devices, set())
+    pitch = int1.footprint("pmos", (0.5, 16.0, 1))[0] + int1.GAP["pmos"]
+    gaps = int1.twin_gaps(group, tagged)
+    print("order", [name for name, _ in tagged], "gaps", gaps)
+    # one unit apart is the least for single units; three units each can come within a third of a unit
+    assert gaps["XM5/XM6"] == pytest.approx(pitch)
+    assert gaps["XM7/XM8"] == pytest.approx(pitch / 3)
+    # and both pairs stay about the middle of the row
+    middle = 4 * pitch
+    for name in ("XM5", "XM6", "XM7", "XM8"):
+        assert abs(int1.centroid(tagged, name) - middle) <= pitch / 2 + 1e-9
 
 
 def draw_deck(tmp_path, text):
