@@ -27,13 +27,44 @@ int1's own devices give 31.6 uV:
 | pair degeneration XRD1, XRD2 | 5.8 | 0 |
 | sinks XMS1, XMS2 | 5.8 | 5.1 |
 
-## Why the row cannot close inside int1
+## Attempts
 
-With int1's own noise removed entirely, the same run would still give 90.3 uV from the reference and the DAC. With the reference and DAC parts removed, int1's own 31.6 uV is still above 28 uV. The row therefore needs both of these outside int1:
+Each attempt below changes the sizes named, at the same W/L wherever an area grows, and every copy of a mirror family follows its input so that the mirror ratios hold. None of them met the row, so every one is backed out and the cells are as they were.
 
-- a noise deck in which the reference's and DAC's current noise does not reach the input at full scale, or a reference and DAC whose current noise over the band is below about 6e-5 of the current (13 uV at V_FS of 0.2 V);
-- about 40% less noise power from int1's own current sources.
+Most figures come from plain ngspice runs of a copy of the bench's noise deck at tt (27 C, 1.2 V, code 6): the int1 bench's test circuit, its balanced input and its `noise v(nsense) VIP dec 20 1 100k`, split by the bench's own fit, plus an `op` and a second `noise ... dec 20 1 50k 1` for the per-device parts. These runs use the schematic of every cell, int1 included. The same deck with the present netlist gives 97.1 uV (thermal 38.3, flicker 89.2), and the bench run of the present netlist (`signoff sim signoff/drytrim.toml int1 --corner tt --samples 0 -j 1`, int1 extracted) gives 97.2 uV (thermal 38.4, flicker 89.3). Attempt 3 was also run through the int1 and ref benches.
 
-For int1's part, each of the three leading groups carries its current noise straight into the outputs, where it is divided only by Gm1 of 20 uS. In weak inversion a source's flicker current noise goes as I^2/(WL), and its reduction by degeneration is (1 + gm R), which the 1.08 V window at 105 C limits to the present 56 to 108 mV of drop. Four times the gate area of the fold sources and the tails at the same density would take about 5 uV off each of their parts, and it would put about 1300 um2 more gate on PB, which the wake-up bias settling depends on. The CMFB share cannot grow in area without lowering the PC pole, which sets the CMFB phase margin (47.9 deg at tt against 45). Raising Gm1 divides every part, but C1 and the DAC current (another cell) would have to follow it to hold the loop coefficients and V_FS.
+| Attempt | Change | Total (uV) | Thermal (uV) | Flicker (uV) | ref (uV) | int1 (uV) | dac (uV) | IDAC (uA) |
+|---|---|---|---|---|---|---|---|---|
+| present netlist | none | 97.1 | 38.3 | 89.2 | 85.3 | 31.6 | 30.0 | 4.054 |
+| 1, plain | reference mirror families at 9 times the area (W and L times 3) | 59.4 | 38.1 | 45.5 | 38.3 | 31.5 | 29.8 | 4.001 |
+| 2, plain | attempt 1, and the DAC's bottom devices at 4 times the area (W and L times 2) | 55.9 | 38.6 | 40.5 | 39.1 | 31.5 | 20.6 | 4.002 |
+| 3, plain | attempt 2, and 0.1 V of rppd source degeneration under the DAC's bottom devices and the reference's PMOS mirrors | 45.0 | 31.3 | 32.4 | 28.7 | 31.4 | 10.1 | 3.979 |
+| 3, bench | as above, int1 extracted | 45.1 | 31.3 | 32.4 | | | | |
+| 4, plain | attempt 3, and int1's current sources at 4 times the area (W and L times 2) | 40.4 | 31.6 | 25.1 | 28.9 | 23.9 | 10.2 | 3.979 |
 
-This is not fixed. No area change was simulated, because the reference and DAC parts alone keep the row above 90 uV.
+The ref, int1 and dac columns are the per-device parts, referred to the input and added in power over 1 Hz to 50 kHz. The IDAC column is the drain current of XM10A in the same run's operating point.
+
+The devices of each change are:
+
+- Reference mirror families: the ng copies (XM1A, XM2A, XMSS, XM13A, XM9A, XMCA, XMRT, XMRH, XMT), the pg copies (XM3A, XM4A, XM8A, XMBPA, XMQA, XMKA with their self-cascode tops) and the z copies (XM7A, XM10A, XM11A, XM12A, XM14A, XM15A, XMQZA, XMKZA with their tops). The cascodes keep their size.
+- DAC bottom devices: XMNB0, XMNB1, XMNB2, XMNB3 on nbg and XMPB0, XMPB1P, XMPB1N, XMPB2P, XMPB2N, XMA1PB, XMA2PB on pbg.
+- Degeneration: one rppd of 0.1 V divided by the device's current under each of these DAC devices and under each PMOS of the reference's pg and z families. The gain-boost amplifiers XMA1 and XMA2 moved their sources onto the degenerated source of their sink, so that the sinks keep about 0.22 V of V_DS.
+- int1's current sources: the N family on IB (XMB, XMT1, XMT2, XMS1, XMS2, XMN0, XMN2, XMCT), the F family on PB (XMP0, XMP1, XMP2, XMF1, XMF2) and the CMFB share with its diode (XMG1, XMG2, XMPC).
+
+The bench runs of attempt 3 (`signoff sim signoff/drytrim.toml int1 --corner tt --samples 0 -j 1` and the same for ref, with int1 extracted) also missed two rows that the present netlist meets. V_FS fell to 0.1888 V against 0.198 to 0.202 V (0.2007 V now), because the DAC's degenerated copies, whose resistors were sized from the nominal sheet resistance and not trimmed, moved its differential current by about 5% (the reference's IDAC moved only from 4.053 to 4.009 uA in the ref bench), and the reference's start-up took 3.108 us against 2 us (0.680 us now), because of the extra gate capacitance on ng, pg and z. The other int1 rows at tt were met (margin_cross_mv 31.6, gain_cross_db 57.6). Attempt 4 changes int1, so it needs a new layout for a bench run. It was not run through the int1, cmfb or wake benches, so its headroom, CMFB phase margin and wake settling are not known. It puts four times the gate on PC, whose pole sets the CMFB phase margin (47.9 deg at tt against 45 deg), and on PB, which the wake-up bias settling depends on.
+
+A bound was also run with the reference families at 25 times the area, the DAC's at 9 times, int1's at 4 times and 0.15 V of degeneration. It gave 35.6 uV (thermal 30.1, flicker 18.9), with reference sizes well beyond those of attempt 3, whose start-up already missed its row.
+
+## Why the row cannot close by sizing
+
+Thermal noise alone is 38.3 uV at tt, above the 28 uV row, and gate area takes only flicker. In the present netlist the per-device thermal parts add up to 26.6 uV from the reference, 18.7 uV from int1 and 16.0 uV from the DAC. Every mirror device in the IDAC chain runs in weak inversion at 0.5 to 8 uA, where its relative thermal current noise is about that of a resistor with 50 mV across it, and that relative noise reaches the input multiplied by V_FS. The DAC's output devices (XMNB1, XMPB1P and XMPB1N) give 11.9 uV of thermal noise even with an ideal reference.
+
+Degeneration lowers both parts, but 0.1 V under a device brings its thermal noise power, resistor included, down only to 0.3 to 0.4 of what it was (XMNB0 from 10.3 to 6.4 uV, XM10A from 9.4 to 6.0 uV), and most of what is left is the resistor's. After attempt 4 the thermal floor is still 31.6 uV, made up of:
+
+- the reference's beta-multiplier core and PTAT share (XM1A 10.2 uV, XRS 8.0 uV, XM9A 6.7 uV), which no area changes and which sets half of the zero-TC current. RS has only n U_T ln 8 (62 mV) across it;
+- int1's own 18.9 uV, led by its degeneration resistors (XRF1, XRF2 6.1 uV each, XRT1, XRT2 5.8 uV each) and fold sources. Their drops of 56 to 108 mV are held by the 105 C, 1.08 V window;
+- the DAC's degeneration resistors and output devices (9.6 uV).
+
+To close the row, you need a DAC current whose relative noise is set by a resistor drop of several hundred millivolts (or a larger current), a PTAT core with more than 62 mV across its resistor or a larger current, and about half of int1's present noise power. These are architecture changes to the reference, the DAC and int1, and each of them moves V_FS, the start-up time, the loop phase margins and the headroom table.
+
+This is not fixed.
