@@ -102,7 +102,8 @@ First review
      - The staircase needs about 27 us of whole-circuit transient, about 13 minutes a run.
      - medium
      - stair is budgeted at 14 minutes a run and saves few nodes; no planted fault aims at a stair row.
-     - one timed stair run at slow took about 24 minutes on one thread, over the budget; listed in signoff/pending
+     - one timed stair run at slow, 10.3 minutes on one thread with the sequencer in Icarus
+       (doc/simulation-time.md)
    * - DR16
      - A PTAT DAC current shrinks V_FS to 0.156 V at -40 C, so a full-scale input overloads the loop.
      - high
@@ -158,8 +159,8 @@ Second review
        There the loads' V_SD, and so G_p, move with the supply against the temperature drift of r.
      - high
      - The int1 and int2 benches hold the code over the four temperature and supply extremes of each process.
-     - own rows own_int1_gnet_cross, own_int1_gain_cross and own_int2_gnet_cross, met on the schematic at tt, slow
-       and fast; own_int1_r_cross_high (0.856 at slow, -40 C, 1.32 V) is listed in signoff/pending
+     - own rows own_int1_gnet_cross, own_int1_gain_cross, own_int1_r_cross_low, own_int1_r_cross_high and
+       own_int2_gnet_cross at tt, slow and fast (r at most 0.835, 0.799 and 0.792 on the extracted int1)
    * - R2
      - Production reads a leak averaged over the x1 swing, which the weakened NRL makes look smaller, while the rule
        was set from the leak at balance. The code chosen in production can then give r above 1 when cold.
@@ -177,9 +178,8 @@ Second review
      - At ff, 105 C and 1.08 V the loads get about 0.34 V, and supply_good may keep READY low at a legal supply.
      - medium
      - Headroom is budgeted at that crossing too, and wake runs there.
-     - own row own_wake_fast_low_supply (wake at the fast corner with VDD at 1.08 V), where READY never rises on the
-       schematic, because int1's VCM (0.484 V) is under supply_good's trip (0.500 V) while the NRL cross pair is
-       19.6 mV short of its room there; listed in signoff/pending
+     - own row own_wake_fast_low_supply (wake at the fast corner with VDD at 1.08 V), where int1's VCM is now
+       0.527 V against supply_good's trip of 0.500 V
 
 Review of the first cut and of the folded plan
 ----------------------------------------------
@@ -203,8 +203,9 @@ give the state after the integrators were folded. Figures are from the schematic
      - The telescopic stack does not fit 1.08 V at 105 C: int1's gain falls to 22 to 30 dB there with the 27 C code
        held, and READY never rises at ff, 105 C, 1.08 V.
      - high
-     - int1 is folded, with its output common mode from the lower of an NRL replica and a fold-plus-cascode clamp.
-       int2 is not folded yet.
+     - int1 and int2 are folded, each output common mode set from the lower of an NRL replica and a
+       fold-plus-cascode clamp. On the extracted int1 the least stack margin over the crossings is 31.8 mV (tt),
+       26.8 mV (slow) and 28.2 mV (fast), and the least gain 56.9, 56.7 and 55.3 dB.
      - int1 bench, margin_cross_mv, gain_cross_db and gnet_cross_ns over the 12 crossings (own rows); int2 bench over
        the same crossings; wake at ff, 105 C, 1.08 V (own_wake_fast_low_supply)
    * - DR23
@@ -215,8 +216,10 @@ give the state after the integrators were folded. Figures are from the schematic
    * - DR24
      - int2 runs at int1's r, so r2 reaches 0.935 at tt, -40 C, 1.32 V and a mismatch sample turns G_net2 negative.
      - high
-     - int2 at r2 of about 0.3 with its own head current. Not done: int2 is still the first cut.
-     - int2 bench (gnet_cross_ns, gnet_cold_ns with five mismatch samples); listed in signoff/pending
+     - int2 is folded and runs at r2 near 0.3 with its own head current; r2 is at most 0.41 over the crossings
+       and its gain at least 50 dB.
+     - int2 bench (own_int2_r2_cross, own_int2_gain_cross, own_int2_gnet_cross, and own_int2_gnet_cold_mismatch
+       with five mismatch samples)
    * - DR25
      - The free fit of G_net = G_p - g0 q^code overstates G_p (284 against 258 nS) and so r.
      - medium
@@ -251,8 +254,11 @@ give the state after the integrators were folded. Figures are from the schematic
    * - DR30
      - The DAC switches straight from the SR latch, so each edge moves with the comparator's regeneration time.
      - high
-     - Measured: 1.64 ns of spread at slow, an error floor of 45.6 dB. The retimed DAC drive is not built.
-     - cmp bench (own_dac_edge_floor, own_dac_edge_late); listed in signoff/pending
+     - The DAC drive is retimed by latches on a delayed clock, so its edge no longer follows the regeneration
+       time. The error floor over 0.1 to 100 mV is 88.0 dB (tt), 81.4 dB (slow) and 91.1 dB (fast), against
+       45.6 dB at slow before.
+     - cmp bench (own_dac_edge_floor, own_dac_edge_late) at every corner and at the four crossings
+       (doc/crossings.md)
    * - DR31
      - The DAC's gain-boosted cascodes and the reference's V_GS/R loop had no stability run.
      - medium
@@ -273,7 +279,7 @@ give the state after the integrators were folded. Figures are from the schematic
      - The loop check's "ideal" run is not ideal (delay rounding, substep weighting, window).
      - low
      - Belongs to the real-number model, which is not built.
-     - listed in signoff/pending (model rows)
+     - not yet covered: listed in signoff/pending (model rows)
    * - DR35
      - Bleeding the telescopic pair still misses by 19 to 97 mV at 105 C, 1.08 V.
      - high
@@ -308,8 +314,10 @@ give the state after the integrators were folded. Figures are from the schematic
    * - DR41
      - Input-referred noise of 26 to 29 uV thermal and about 59 uV flicker in 50 kHz.
      - high
-     - An int1 .noise run prints thermal and flicker apart. The folded int1 gives about 90 to 108 uV, mostly flicker,
-       so the fold sources and tails still need area.
+     - An int1 .noise run prints thermal and flicker apart. It gives 89 to 108 uV over the corners. Four sizing
+       attempts, recorded in doc/failures/int1-noise-folded.md, brought it to 40.4 uV at best, because 79% of the
+       power is the current noise of the reference's IDAC mirrors and the DAC's bias, which reaches the input times
+       V_FS, and the thermal part alone is 31 to 38 uV.
      - int1 bench (noise_uv, own_int1_noise); listed in signoff/pending
    * - DR42
      - A reference on the NRL edge alone sits outside the window at 105 C.
@@ -319,8 +327,9 @@ give the state after the integrators were folded. Figures are from the schematic
    * - DR43
      - The NRL's cross pair leaves saturation at 105 C.
      - medium
-     - NRL units of 0.5u/16u. At ff, 105 C the cross pair is still about 19 mV short.
-     - int1 bench, margin_cross_mv at fast (own_int1_margin_cross); listed in signoff/pending
+     - NRL units of 0.5u/16u with their bulk on VDD, so the body effect raises V_SG most where the head drops
+       most. The cross pair keeps 46.1 mV at ff, 105 C, 1.08 V (schematic, doc/failures/int1-crossing-margin.md).
+     - int1 bench, margin_cross_mv at fast (own_int1_margin_cross)
    * - DR44
      - Offset sigma of the folded OTA about 2.49 mV.
      - medium

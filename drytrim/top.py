@@ -77,9 +77,9 @@ def deck(code, supply, pd, levels=((0.0, 0.0),), clock_start=0.0):
     return "\n".join(lines)
 
 
-def transient(stop):
+def transient(stop, largest=TRAN_MAX):
     """The tran line of a whole-circuit run from zero."""
-    return f"tran {TRAN_STEP:.3g} {stop:.6g} 0 {TRAN_MAX:.3g} uic"
+    return f"tran {TRAN_STEP:.3g} {stop:.6g} 0 {largest:.3g} uic"
 
 
 # Sequencer as its gate netlist in Icarus

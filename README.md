@@ -6,7 +6,7 @@ at 12.8 MHz, aiming at 62 dB SNDR in a 50 kHz band, from a 1.2 V supply (1.08 to
 
 Each of its two gm-C integrators is a degenerated NMOS-pair OTA whose output conductance is cancelled by a
 negative-resistance load (NRL): a current-fed, cross-coupled PMOS cell whose head current is set by a gate voltage Va.
-int1 is a folded cascode with cascoded NMOS sinks, and int2 is still the first cut's telescopic cascode.
+Both are folded cascodes with cascoded NMOS sinks, int2 at about a quarter of int1's current.
 Va comes from a 4-bit rppd ladder on TRIM[3:0] that hangs from the supply and is fed by a copy of the reference
 current, so VDD - Va does not follow the supply. The code is chosen once at 27 C and 1.2 V and held.
 
@@ -119,11 +119,21 @@ The staircase runs the sequencer's synthesised gate netlist in Icarus through ng
 supply benches keep it on transistors (doc/simulation-time.md). Every whole-circuit run uses KLU and a 2 ns largest
 step.
 
-int1 is drawn by layout/int1.py, which reads int1's subcircuit and places the kit's PCells one at a time, with the
-matched pairs in ABBA units and every net routed on its own track (generated, not hand-drawn). The layout is
-compared with int1's schematic less its estimated wire loads. signoff/int1.toml judges its DRC, LVS and the excess
-phase of the extracted int1 alone. In signoff/drytrim.toml int1 is still the schematic with estimated wire loads,
-because its benches probe int1's devices by name and the extracted netlist renumbers them (see signoff/pending).
+int1 is drawn by layout/int1.py, which reads int1's subcircuit and places the kit's PCells one at a time (generated,
+not hand-drawn). Each matched group is one row inside its own guard ring, a ptap ring for NMOS and resistor groups
+and an ntap ring around one shared NWell for PMOS groups, with its members placed about one centre. Twins of one
+size are cut into equal units and placed ABBA BAAB, so their centroids coincide: the input pair, the tails about
+their bias diode, the sinks with their cascodes, the CMFB sense pair, the fold sources with the CMFB shares and the
+PMOS cascodes. The NRL's diodes and cross pair sit between the two halves of the head stack. Their odd unit counts
+can't share a centroid, so they are placed as close as their units allow (22.2 um and 7.4 um apart). The matched
+resistor pairs are cut into equal series segments and interleaved, and C1's anti-parallel halves are each drawn as
+two cap_cmim parts in ABBA order inside the common-mode pair. `make layout` prints every pair's centroid gap.
+
+The layout is compared with int1's schematic less its estimated wire loads. signoff/int1.toml judges its DRC, LVS
+and the excess phase of the extracted int1 alone. In signoff/drytrim.toml the block benches (int1, int2 and cmfb)
+simulate the extracted int1, so every int1 row there comes from the extracted layout. The whole-circuit benches
+(wake, supply and stair) simulate int1's schematic without its estimated wire loads, because their cell is the
+whole macro, whose netlist takes int1 from the schematic that LVS compares against.
 
 ![int1 layout](doc/int1-layout.png)
 
