@@ -32,7 +32,7 @@ $(SEQ_VVP): $(SEQ_GATES) $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_u
 		$(KIT_VERILOG)/sg13g2_udp.v
 
 # run the nominal staircase at the typical corner, without the mismatch samples
-stair: seq
+stair: seq build/schematic/int1.spice
 	signoff sim signoff/drytrim.toml stair --corner tt --samples 0 --out build/signoff/stair
 
 # run each block's shortest bench at the crossings beyond the sign-off corners (not part of CI)

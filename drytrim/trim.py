@@ -3,11 +3,13 @@
 import math
 import os
 import re
+from pathlib import Path
 
 import numpy as np
 
 from drytrim import devices, sim
 
+SCHEMATIC_INT1 = Path(__file__).resolve().parent.parent / "build" / "schematic" / "int1.spice"
 TARGET = 0.62
 CEILING = 0.65
 CODES = 16
@@ -139,15 +141,30 @@ def steps(values):
     return largest
 
 
-def heads_off(text, cell="int1"):
-    """Copy of a netlist with the NRL head gates of one cell tied to VDD, for G_p without the NRL."""
-    lines = text.split("\n")
+def subcircuit_span(lines, cell):
+    """Indices of a subcircuit's .subckt and .ends lines."""
     start = next((k for k, line in enumerate(lines) if re.match(rf"\.subckt\s+{cell}\s", line, re.I)), None)
     if start is None:
         raise TrimError(f"the netlist holds no subcircuit {cell}")
     end = next((k for k in range(start, len(lines)) if re.match(r"\.ends\b", lines[k], re.I)), None)
     if end is None:
         raise TrimError(f"subcircuit {cell} has no .ends")
+    return start, end
+
+
+def with_subcircuit(text, other, cell="int1"):
+    """Copy of a netlist with one subcircuit replaced by the one of that name in another netlist."""
+    lines = text.split("\n")
+    start, end = subcircuit_span(lines, cell)
+    others = other.split("\n")
+    other_start, other_end = subcircuit_span(others, cell)
+    return "\n".join(lines[:start] + others[other_start:other_end + 1] + lines[end + 1:])
+
+
+def heads_off(text, cell="int1"):
+    """Copy of a netlist with the NRL head gates of one cell tied to VDD, for G_p without the NRL."""
+    lines = text.split("\n")
+    start, end = subcircuit_span(lines, cell)
     moved = 0
     for k in range(start, end):
         words = lines[k].split()
@@ -224,7 +241,14 @@ def guess(head, vdd, code=0):
     if key not in _GUESSES:
         name = f"guess_{len(_GUESSES)}"
         control = [".control", set_code(code, vdd), "dc VIP 0.7 0.7 0.001", "print all", ".endc"]
-        text = sim.run(name, circuit(vdd) + "\n".join(control), head=head)
+
+        # Solve the start on int1's schematic, whose 94 devices take about a quarter of the time of the
+        # extracted cell's 500. Cards for nodes that the extracted cell lacks are ignored with a warning.
+        if not SCHEMATIC_INT1.is_file():
+            raise TrimError(f"{SCHEMATIC_INT1} is missing: run make layout")
+        cells = sim.workdir() / f"{name}_cells.spice"
+        cells.write_text(with_subcircuit(sim.netlist().read_text(), SCHEMATIC_INT1.read_text()))
+        text = sim.run(name, circuit(vdd) + "\n".join(control), head=head, cells=cells)
         path = sim.workdir() / f"{name}.nodeset"
         path.write_text(nodesets(text))
         _GUESSES[key] = path

@@ -148,6 +148,20 @@ def test_heads_off_moves_only_the_heads_of_one_cell():
         trim.heads_off(NETLIST.replace(" VA ", " VX "), "int1")
 
 
+def test_subcircuit_swapped_for_the_schematic():
+    print("int1 swapped for another netlist's int1")
+    schematic = "* schematic\n.subckt int1 VDD VSS\nXS1 VDD VSS r1\n.ends int1\n"
+    copy = trim.with_subcircuit(NETLIST, schematic)
+    assert "XS1 VDD VSS r1" in copy and "XM5 OUTP OUTP H H" not in copy
+    assert copy.count(".subckt int1") == 1 and "* schematic" not in copy
+    assert copy.split(".ends int1")[1] == NETLIST.split(".ends int1")[1]
+    assert copy.split(".subckt int1")[0] == NETLIST.split(".subckt int1")[0]
+    with pytest.raises(trim.TrimError):
+        trim.with_subcircuit(NETLIST, "* nothing here\n")
+    with pytest.raises(trim.TrimError):
+        trim.with_subcircuit(NETLIST, ".subckt int1 VDD VSS\nXS1 VDD VSS r1\n")
+
+
 def test_choice_nearest_target_below_ceiling():
     print("code choice")
     # r = 0.4 * 1.1^code: code 4 gives 0.586, code 5 gives 0.644 (nearer 0.62, below 0.65)

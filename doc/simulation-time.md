@@ -78,3 +78,18 @@ READY came 2.8606 us after PD fell with transistors and 2.8601 us in Icarus, and
 staircase differ (x1 63.97 and 71.04 mV, x2 44.54 and 54.22 mV), so the runs are not identical clock by clock. At slow the Icarus run gave the
 step means -0.42683, 0.00000 and 0.42561, an ideal error of up to 3.72 %FS and a line error of up to 0.020 %FS,
 the figures of the first cut's whole transistor run.
+
+## Block benches on the extracted int1
+
+The int1, int2 and cmfb benches simulate the extracted int1, whose 500 device instances (each drawn unit is one)
+make a DC solution about four times slower than the schematic's 94 devices. Most of a bench's time went into the
+start decks, one per header and supply, whose DC point needs dynamic gmin stepping from zero: about 95 s each on
+the extracted cell, against about 26 s on the schematic. Those decks now solve int1's schematic (without its wire
+loads, as LVS compares it) and give their node voltages to the extracted decks as .nodeset cards. Cards for nodes
+that the extracted cell lacks are ignored with a warning, and Newton then converges in the extracted decks without
+gmin stepping.
+
+One int1 bench run at tt (`signoff sim signoff/drytrim.toml int1 --corner tt --samples 0 -j 1`, on an eight-core
+machine loaded by a CI run) took 2.5 minutes with the schematic start, against 10.5 minutes with the extracted
+start. Its figures moved by no more than the solution's sensitivity to its start (G_net 11.6278 against
+11.6275 nS, least G_net over the extremes 4.048 against 4.045 nS, largest code step 8.15 against 8.11%).
