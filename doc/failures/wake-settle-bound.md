@@ -21,3 +21,12 @@ reached 40.2 mV against a bound of 39.9 mV (1.1 times 36.3 mV, the larger x2 pea
 x1, the common mode and the bias were inside theirs from 0.69 us on. The loop is running by then, so this is the
 bound again: x2's running swing moves by more than 10% between the windows. No fix is made yet, and the bound
 is not widened; wake_settled stays in signoff/pending.
+
+With the folded int2, the retimed DAC and int1's bulk-on-VDD NRL, the clean-clone CI run of commit ac3df77
+(schematic) met the row at tt (0.75 us) and fast, and missed it at slow in the PD-release case: the states were
+judged settled 3.107 us after release, 0.199 us after READY. x2 reached 38.7 mV at 3.10 us against a bound of
+35.8 mV (1.1 times 32.6 mV), and x1 53.2 mV at 3.03 us against 53.0 mV, while the common mode and the bias were
+inside theirs from 1.66 us on. The loop runs normally at that time, with READY high. This is the third form of the
+bound, and it still misses by the variation of the running swing, so the row stays in signoff/pending. A bound
+taken from the state peaks of the running loop at the same input, which the real-number model gives, would not
+depend on which 2 us of a record are kept.
