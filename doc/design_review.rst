@@ -160,7 +160,7 @@ Second review
      - high
      - The int1 and int2 benches hold the code over the four temperature and supply extremes of each process.
      - own rows own_int1_gnet_cross, own_int1_gain_cross, own_int1_r_cross_low, own_int1_r_cross_high and
-       own_int2_gnet_cross at tt, slow and fast (r at most 0.835, 0.799 and 0.792 on the extracted int1)
+       own_int2_gnet_cross at tt, slow and fast (r at most 0.836, 0.800 and 0.793 on the extracted int1)
    * - R2
      - Production reads a leak averaged over the x1 swing, which the weakened NRL makes look smaller, while the rule
        was set from the leak at balance. The code chosen in production can then give r above 1 when cold.
@@ -179,7 +179,7 @@ Second review
      - medium
      - Headroom is budgeted at that crossing too, and wake runs there.
      - own row own_wake_fast_low_supply (wake at the fast corner with VDD at 1.08 V), where int1's VCM is now
-       0.527 V against supply_good's trip of 0.500 V
+       0.527 V against supply_good's trip of 0.500 V and READY rises 2.60 to 2.67 us after PD falls
 
 Review of the first cut and of the folded plan
 ----------------------------------------------
@@ -187,8 +187,9 @@ Review of the first cut and of the folded plan
 The first cut on transistors was reviewed by reading its netlists, benches and logs, with single-corner runs where a
 case needed a figure (DR22 to DR34). The plan revised for those findings was reviewed twice more, by reading and by
 single-device operating points at the 12 crossings of process, supply and temperature (DR35 to DR44). The rows below
-give the state after the integrators were folded. Figures are from the schematic, in the whole
-``signoff run signoff/drytrim.toml`` named in the README.
+give the state after the integrators were folded. Figures are from the whole ``signoff run
+signoff/drytrim.toml`` named in the README, where int1's own figures come from its extracted layout and every
+other figure from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -204,8 +205,8 @@ give the state after the integrators were folded. Figures are from the schematic
        held, and READY never rises at ff, 105 C, 1.08 V.
      - high
      - int1 and int2 are folded, each output common mode set from the lower of an NRL replica and a
-       fold-plus-cascode clamp. On the extracted int1 the least stack margin over the crossings is 31.8 mV (tt),
-       26.8 mV (slow) and 28.2 mV (fast), and the least gain 56.9, 56.7 and 55.3 dB.
+       fold-plus-cascode clamp. On the extracted int1 the least stack margin over the crossings is 31.7 mV (tt),
+       26.6 mV (slow) and 28.1 mV (fast), and the least gain 56.9, 56.7 and 55.3 dB.
      - int1 bench, margin_cross_mv, gain_cross_db and gnet_cross_ns over the 12 crossings (own rows); int2 bench over
        the same crossings; wake at ff, 105 C, 1.08 V (own_wake_fast_low_supply)
    * - DR23
@@ -235,10 +236,11 @@ give the state after the integrators were folded. Figures are from the schematic
    * - DR27
      - The staircase under mismatch reaches 3.11 %FS, V_FS is 0.208 V, and sample 4 stops with "Timestep too small".
      - high
-     - V_FS of int1 is 0.2003 V at tt. The sequencer's gate decap is a PMOS, with which every sample runs. int1's
-       CMFB pair now balances with the outputs at VCM, and the worst sample's step error is 0.79 %FS. The offset is
-       not yet brought to 1.4 mV sigma.
-     - stair at tt with five mismatch samples (staircase_ideal_mismatch), met
+     - V_FS of int1 is 0.2008 V at tt (extracted int1). The sequencer's gate decap is a PMOS, with which every
+       sample runs. int1's CMFB pair balances with the outputs at VCM, and the worst sample's step error is
+       0.91 %FS. int1's input-referred offset in the five samples is -1.35 to +1.38 mV (1.2 mV rms).
+     - stair at tt with five mismatch samples (staircase_ideal_mismatch), met; int1 bench with five mismatch
+       samples (offset_signed_mv)
    * - DR28
      - excess_phase_deg was the leak, printed as a lag by abs().
      - high
@@ -250,7 +252,9 @@ give the state after the integrators were folded. Figures are from the schematic
      - medium
      - Offset from the forced current over Gm; ramp timed from VDD crossing 1.08 V; settle bound from the running
        loop's own swing.
-     - tests/test_int1.py (planted offsets), tests/test_startup.py (late reference), tests/test_wake.py (unsettled x1)
+     - tests/test_int1.py (planted offsets), tests/test_startup.py (late reference), tests/test_wake.py (unsettled
+       x1); wake_settled misses at slow by the variation of the running swing itself
+       (doc/failures/wake-settle-bound.md), listed in signoff/pending
    * - DR30
      - The DAC switches straight from the SR latch, so each edge moves with the comparator's regeneration time.
      - high
@@ -272,9 +276,10 @@ give the state after the integrators were folded. Figures are from the schematic
    * - DR33
      - CI took 53 to 70 minutes against the 30 aimed at.
      - medium
-     - KLU with a 2 ns largest step, and the sequencer's gate netlist in Icarus during the staircase (10.3 minutes a
-       stair run at slow).
-     - the wall time that .ci/run prints; doc/simulation-time.md
+     - KLU, a 1 ns largest step, the sequencer's gate netlist in Icarus during the staircase, and start decks that
+       solve int1's schematic for the extracted benches. A clean-clone run took 45 minutes 26 seconds on eight
+       cores, still over the 30 aimed at, mostly in the eight staircase runs.
+     - the wall time that .ci/run prints; doc/simulation-time.md; listed in signoff/pending (ci_time)
    * - DR34
      - The loop check's "ideal" run is not ideal (delay rounding, substep weighting, window).
      - low
@@ -333,5 +338,6 @@ give the state after the integrators were folded. Figures are from the schematic
    * - DR44
      - Offset sigma of the folded OTA about 2.49 mV.
      - medium
-     - Larger tails, fold sources and sinks, with rppd degeneration of each mirror device.
-     - stair with five mismatch samples (staircase_ideal_mismatch)
+     - Larger tails, fold sources and sinks, with rppd degeneration of each mirror device, drawn common-centroid in
+       their own guard rings. int1's offset is 1.2 mV rms over five samples (extracted int1).
+     - stair with five mismatch samples (staircase_ideal_mismatch); int1 bench with five mismatch samples
