@@ -94,3 +94,19 @@ One int1 bench run at tt (`signoff sim signoff/drytrim.toml int1 --corner tt --s
 machine loaded by a CI run) took 2.5 minutes with the schematic start, against 10.5 minutes with the extracted
 start. Its figures moved by no more than the solution's sensitivity to its start (G_net 11.6278 against
 11.6275 nS, least G_net over the extremes 4.048 against 4.045 nS, largest code step 8.15 against 8.11%).
+
+## Whole CI run
+
+A clean-clone run of `.ci/run` on commit ac3df77 took 45 minutes 26 seconds on eight cores, 44 minutes of it in
+`signoff run signoff/drytrim.toml`. The run times of its bench runs, with up to eight runs sharing the cores, were:
+
+| Bench | Runs | Run time each |
+|---|---|---|
+| stair (tt, five mismatch samples, slow, fast) | 8 | 19 to 22 min |
+| wake (tt, slow, fast, fast at 1.08 V), two cases each in parallel | 4 | 10 to 19 min |
+| supply (tt, slow, fast) | 3 | 11 min |
+| int1 (tt, five mismatch samples, slow, fast) | 8 | 2 to 4 min |
+| int2 (tt, five mismatch samples, slow, fast) | 8 | 2 to 5 min |
+| cmfb, ref, cmp, loops | 12 | under 3 min |
+
+The staircase runs set the run's length. It is still over the 30 minutes aimed at, and stands in signoff/pending.
