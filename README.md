@@ -33,7 +33,7 @@ signoff/pending with its reason. The four crossings beyond the sign-off corners 
 | int1 DC gain after trim (dB, extracted) | >= 40 | 64.9 | 64.9 | 58.7 | met |
 | int1 net output conductance (nS, extracted) | > 0 | 11.6 | 11.1 | 24.4 | met |
 | int1 excess phase (deg, lag, extracted) | <= 3 | 0.173 | 0.064 | 0.313 | met |
-| int1 excess phase alone (deg, extracted) | <= 3 | ALONE_TT | ALONE_SLOW | ALONE_FAST | met |
+| int1 excess phase alone (deg, extracted) | <= 3 | 0.177 | 0.069 | 0.314 | met |
 | int1 least G_net over the 12 crossings (nS, extracted) | > 0 | 4.05 | 4.57 | 5.62 | met |
 | int1 least gain over the crossings (dB, extracted) | >= 40 | 56.9 | 56.7 | 55.3 | met |
 | int1 r over the crossings (extracted) | 0.3 to 0.85 | 0.422 to 0.836 | 0.407 to 0.800 | 0.367 to 0.793 | met |
