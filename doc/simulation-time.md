@@ -109,4 +109,6 @@ A clean-clone run of `.ci/run` on commit ac3df77 took 45 minutes 26 seconds on e
 | int2 (tt, five mismatch samples, slow, fast) | 8 | 2 to 5 min |
 | cmfb, ref, cmp, loops | 12 | under 3 min |
 
-The staircase runs set the run's length. It is still over the 30 minutes aimed at, and stands in signoff/pending.
+The staircase runs set the run's length. The next clean-clone run, on commit c216ddb, which differs only in its
+documents and its list of open items, took 47 minutes 42 seconds, including `signoff run signoff/int1.toml`. Both
+are over the 30 minutes aimed at, which stands in signoff/pending.
