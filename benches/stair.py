@@ -55,17 +55,18 @@ def main():
     stop = START + len(LEVELS) * length
     levels = [(point, value * top.V_FS) for point, value in top.steps(LEVELS[1:], START + length, length, LEVELS[0])]
     supply, pd = top.power_up(vdd, PD_FALL)
-    body = top.deck(code, supply=supply, pd=pd, levels=levels)
-    body += f"""
+    def body(largest):
+        return top.deck(code, supply=supply, pd=pd, levels=levels) + f"""
 
 .control
 save v(dout) v(ready) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-{top.transient(stop)}
+{top.transient(stop, largest)}
 wrdata stair_out.dat v(dout) v(ready)
 wrdata stair_states.dat v(xdut.x1p)-v(xdut.x1n) v(xdut.x2p)-v(xdut.x2n)
 .endc
 """
-    sim.run("stair", body, minutes=40, cells=sequencer_cells())
+
+    top.run("stair", body, minutes=40, cells=sequencer_cells())
     times, (dout, ready) = sim.table(sim.workdir() / "stair_out.dat", 2)
     times = np.asarray(times)
 

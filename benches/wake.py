@@ -39,16 +39,7 @@ wrdata {name}_states.dat {STATES}
 .endc
 """
 
-    # Rerun with half the largest step where the supply ramp stops the solver. At tt and 1.08 V the release case
-    # stopped with "Timestep too small" on the board supply node 70 ns into the ramp, and passed with 0.5 ns.
-    try:
-        sim.run(name, body(top.TRAN_MAX), minutes=20)
-    except sim.SimulationError as error:
-        if "Timestep too small" not in str(error):
-            raise
-        print(f"{name}: timestep too small with a {top.TRAN_MAX * 1e9:g} ns largest step, "
-              f"rerun with {top.TRAN_MAX * 0.5e9:g} ns", flush=True)
-        sim.run(name, body(top.TRAN_MAX / 2), minutes=40)
+    top.run(name, body, minutes=20)
     times, (ready,) = sim.table(sim.workdir() / f"{name}_ready.dat", 1)
     state_times, states = sim.table(sim.workdir() / f"{name}_states.dat", 4)
     return np.asarray(times), np.asarray(ready), np.asarray(state_times), [np.asarray(state) for state in states]

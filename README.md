@@ -121,7 +121,8 @@ requires VDD above about 0.9 to 0.95 V (doc/ref-supply-good.md).
 
 The staircase runs the sequencer's synthesised gate netlist in Icarus through ngspice's d_cosim, while the wake and
 supply benches keep it on transistors (doc/simulation-time.md). Every whole-circuit run uses KLU and a 1 ns largest
-step. The wake bench reruns a case with 0.5 ns where the supply ramp stops the solver, and says so in its output.
+step. The wake, supply and stair benches rerun a deck with 0.5 ns where the supply ramp stops the solver, and say so
+in their output.
 
 int1 is drawn by layout/int1.py, which reads int1's subcircuit and places the kit's PCells one at a time (generated,
 not hand-drawn). Each matched group is one row inside its own guard ring, a ptap ring for NMOS and resistor groups

@@ -12,7 +12,7 @@ as the sparse solver (`.options klu`). A largest step of 4 ns, or a 2 ns print s
 reference's supply_good comparator switches. With the folded int1 and the room-checking supply_good, a 2 ns largest
 step stopped the wake and supply benches at slow and fast on the board supply node, 0.3 to 0.5 us after PD fell,
 so the run times below, measured with 2 ns, are low. At slow, and at tt with the supply at 1.08 V, a 1 ns
-largest step also stopped the wake bench in its supply ramp, so the wake bench reruns such a case with 0.5 ns. ngspice lowers trtol to 1 by itself once a deck holds XSPICE devices.
+largest step also stopped the wake bench in its supply ramp, so every whole-circuit bench reruns such a deck with 0.5 ns. ngspice lowers trtol to 1 by itself once a deck holds XSPICE devices.
 
 The macro's pin current is taken through a 0 V source (VPIN) between the board's bypass capacitor and the VDD pin,
 so that the capacitor's current is not counted. The supply bench feeds each block's VDD pins through a 0 V source
