@@ -67,25 +67,25 @@ XMPB Y B mid VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u 
 .subckt cmp_delay_fall Y A VDD VSS
 XMP Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u ; quick reset while clk is low
 XMN1 Y A s1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u ; stack of eight minimum devices, about 0.6 ns at slow
-XMN2 s1 A s2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
-XMN3 s2 A s3 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
-XMN4 s3 A s4 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
-XMN5 s4 A s5 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
-XMN6 s5 A s6 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
-XMN7 s6 A s7 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
-XMN8 s7 A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
+XMN2 s1 A s2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u ; as XMN1, one device of the stack
+XMN3 s2 A s3 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u ; as XMN1, one device of the stack
+XMN4 s3 A s4 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u ; as XMN1, one device of the stack
+XMN5 s4 A s5 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u ; as XMN1, one device of the stack
+XMN6 s5 A s6 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u ; as XMN1, one device of the stack
+XMN7 s6 A s7 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u ; as XMN1, one device of the stack
+XMN8 s7 A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u ; as XMN1, one device of the stack
 .ends
 
 .subckt cmp_delay_rise Y A VDD VSS
 XMN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u ; quick reset while clk is low
 XMP1 Y A s1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u ; stack of eight minimum devices, as cmp_delay_fall
-XMP2 s1 A s2 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
-XMP3 s2 A s3 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
-XMP4 s3 A s4 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
-XMP5 s4 A s5 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
-XMP6 s5 A s6 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
-XMP7 s6 A s7 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
-XMP8 s7 A VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
+XMP2 s1 A s2 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u ; as XMP1, one device of the stack
+XMP3 s2 A s3 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u ; as XMP1, one device of the stack
+XMP4 s3 A s4 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u ; as XMP1, one device of the stack
+XMP5 s4 A s5 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u ; as XMP1, one device of the stack
+XMP6 s5 A s6 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u ; as XMP1, one device of the stack
+XMP7 s6 A s7 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u ; as XMP1, one device of the stack
+XMP8 s7 A VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u ; as XMP1, one device of the stack
 .ends
 
 .subckt cmp_retime Y D CK CKB VDD VSS
