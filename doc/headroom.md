@@ -142,4 +142,4 @@ The runs below are `signoff sim signoff/drytrim.toml int2 --corner <corner> --sa
 
 At tt, 27 C and 1.2 V the least margin is 59.6 mV (XMS1). The two cells that were short on paper have the least room in the schematic as well: the last head device when cold at ss, and the NRL cross pair when hot at ff.
 
-These int2 runs were made before int1's NRL units took their bulk on VDD, which moved V(VCM) (0.548 V at ss, -40 C, 1.08 V and 0.527 V at ff, 105 C, 1.08 V in the int1 bench). With that int1, the clean-clone CI run of commit ac3df77 (int2 schematic, int1 extracted) gave int2 a least gain over the extremes of 50.9, 50.2 and 50.8 dB and a largest r2 of 0.414, 0.375 and 0.424 at tt, slow and fast, and the int2 bench at the crossings a least margin of 25.3 mV at ss, -40 C, 1.32 V (doc/crossings.md).
+These int2 runs were made before int1's NRL units took their bulk on VDD, which moved V(VCM) (0.548 V at ss, -40 C, 1.08 V and 0.527 V at ff, 105 C, 1.08 V in the int1 bench). With that int1, the clean-clone CI run of commit ac3df77 (int2 schematic, int1 extracted) gave int2 a least gain over the extremes of 50.9, 50.2 and 50.8 dB and a largest r2 of 0.414, 0.375 and 0.424 at tt, slow and fast, and the int2 bench at the slow_high crossing a least margin of 25.3 mV over the four extremes of ss (doc/crossings.md).
