@@ -52,8 +52,9 @@ The own_int1_v_fs row centres V_FS within 1% of 0.2 V at the typical corner only
 corner passives V_FS moves by -1.1% (wcs) and +2.2% (bcs), because the DAC current and Gm1 do not follow the
 rppd sheet resistance exactly. The datasheet states V_FS for each corner.
 
-The int1 bench at slow_high and the sign-off corner slow hold the code over the same four extremes of the ss
-process, so their crossing figures differ only by the passives (26.6 mV of stack margin here, 26.8 mV at slow).
+slow_high and the sign-off corner slow share the ss process and worst-case passives, so the int1 and int2 benches
+choose the same code and hold it over the same four extremes at both. Their crossing figures agree (int1's least
+stack margin is 26.6 mV at both), and only the figures at the corner's own supply differ.
 The wake bench was also run at tt with the supply at 1.08 V, where READY rose 2.83 us after PD fell. Its release case
 ran with half the largest step, which the bench falls back to when the supply ramp stops the solver
 (doc/failures/wake-tt-low-supply-timestep.md).
