@@ -12,8 +12,8 @@ bench once at four such crossings, defined in benches/crossings.toml:
 | tt_wcs | tt | 1.2 V | 27 C | wcs |
 | tt_bcs | tt | 1.2 V | 27 C | bcs |
 
-CI does not run these. The figures below are from one run of each bench at each crossing on the merge of the
-folded, body-biased int1 with the matched int1 layout (`signoff sim benches/crossings.toml BENCH --corner
+CI does not run these. The figures below are from one run of each bench at each crossing on commit e6e7ab9,
+the int1 with its NRL bulk on VDD and its matched layout (`signoff sim benches/crossings.toml BENCH --corner
 CROSSING --samples 0 -j 1`, three runs at a time on eight cores). int1, int2 and cmfb simulate the extracted int1,
 and every other cell is the schematic. The int1 and int2 benches choose the code at 27 C and 1.2 V of the
 crossing's process and passives, and hold it over the four temperature and supply extremes, as at the sign-off
