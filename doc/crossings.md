@@ -55,6 +55,7 @@ rppd sheet resistance exactly. The datasheet states V_FS for each corner.
 slow_high and the sign-off corner slow share the ss process and worst-case passives, so the int1 and int2 benches
 choose the same code and hold it over the same four extremes at both. Their crossing figures agree (int1's least
 stack margin is 26.6 mV at both), and only the figures at the corner's own supply differ.
-The wake bench was also run at tt with the supply at 1.08 V, where READY rose 2.83 us after PD fell. Its release case
+The wake bench was also run at tt with the supply at 1.08 V (`signoff sim signoff/drytrim.toml wake --corner tt
+--samples 0 -j 1` on commit 79b14d7, schematic), where READY rose 2.83 us after PD fell. Its release case
 ran with half the largest step, which the bench falls back to when the supply ramp stops the solver
 (doc/failures/wake-tt-low-supply-timestep.md).
