@@ -110,5 +110,5 @@ A clean-clone run of `.ci/run` on commit ac3df77 took 45 minutes 26 seconds on e
 | cmfb, ref, cmp, loops | 12 | under 3 min |
 
 The staircase runs set the run's length. The next clean-clone run, on commit c216ddb, which differs only in its
-documents and its list of open items, took 47 minutes 42 seconds, including `signoff run signoff/int1.toml`. Both
-are over the 30 minutes aimed at, which stands in signoff/pending.
+documents and its list of open items, took 47 minutes 42 seconds, including `signoff run signoff/int1.toml`, and the run of commit 2c234bf 49 minutes
+0 seconds. All are over the 30 minutes aimed at, which stands in signoff/pending.
