@@ -77,8 +77,16 @@ test: pytest signoff
 pytest: seq
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run at the same time, each into its own log, which is printed whole when all have ended;
+# the target fails if any run exits non-zero.
 signoff: seq layout
-	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
+	@mkdir -p build/signoff-logs; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/signoff-logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do echo "signoff run $$config"; cat build/signoff-logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -46,8 +46,9 @@ def main():
     name, vdd, temp = sim.corner()
     print(f"stair at {name}: {vdd} V, {temp} C", flush=True)
 
-    # trim at 27 C and 1.2 V for this process
-    code, _ = trim.choose_code()
+    # trim at 27 C and 1.2 V for this process, on this die when the run is a mismatch sample
+    cells = sequencer_cells()
+    code, _ = trim.choose_code(cells=cells or sim.netlist())
     print(f"code = {code}", flush=True)
 
     # staircase after READY, the first level held through the wake-up
@@ -66,7 +67,7 @@ wrdata stair_states.dat v(xdut.x1p)-v(xdut.x1n) v(xdut.x2p)-v(xdut.x2n)
 .endc
 """
 
-    top.run("stair", body, minutes=40, cells=sequencer_cells())
+    top.run("stair", body, minutes=40, cells=cells)
     times, (dout, ready) = sim.table(sim.workdir() / "stair_out.dat", 2)
     times = np.asarray(times)
 

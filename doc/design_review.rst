@@ -238,7 +238,9 @@ other figure from the schematic.
      - high
      - V_FS of int1 is 0.2008 V at tt (extracted int1). The sequencer's gate decap is a PMOS, with which every
        sample runs. int1's CMFB pair balances with the outputs at VCM, and the worst sample's step error is
-       0.91 %FS. int1's input-referred offset in the five samples is -1.35 to +1.38 mV (1.2 mV rms).
+       0.91 %FS. int1's input-referred offset in the five samples is -1.35 to +1.38 mV (1.2 mV rms). In a
+       mismatch sample the staircase trims the die that it simulates (doc/trim-die.md); its worst step error is
+       then 1.04 %FS.
      - stair at tt with five mismatch samples (staircase_ideal_mismatch), met; int1 bench with five mismatch
        samples (offset_signed_mv)
    * - DR28

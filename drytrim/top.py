@@ -79,9 +79,16 @@ def deck(code, supply, pd, levels=((0.0, 0.0),), clock_start=0.0):
     return "\n".join(lines)
 
 
+# ngspice lowers trtol from its default of 7 to 1 once a deck holds XSPICE devices, as the staircase does with
+# its d_cosim sequencer, unless xtrtol is set. The default holds in every whole-circuit deck: with trtol at 1 the
+# staircase at slow took 132763 time points and 973 s, against 80812 and 617 s at 7, with equal step means at
+# -0.5 FS and 0 and one sinc2 weight (0.12 %FS) apart at +0.5 FS (doc/simulation-time.md).
+TRTOL = 7
+
+
 def transient(stop, largest=TRAN_MAX):
-    """The tran line of a whole-circuit run from zero."""
-    return f"tran {TRAN_STEP:.3g} {stop:.6g} 0 {largest:.3g} uic"
+    """The control lines of a whole-circuit run from zero."""
+    return f"set xtrtol={TRTOL}\ntran {TRAN_STEP:.3g} {stop:.6g} 0 {largest:.3g} uic"
 
 
 def run(name, body, minutes, cells=None):

@@ -208,8 +208,74 @@ VOD2 x2p x2n 0
 """
 
 
-# Nodes that a source of the test circuit drives: a nodeset on them would fight the source.
-DRIVEN = {"vdd", "pd", "rst", "trim0", "trim1", "trim2", "trim3", "d", "db", "sp", "sn"}
+# The same test on the whole macro, for a mismatch sample: the trim deck holds the macro's netlist as the
+# transient deck does, so each device takes the same mismatch draw there (the draws follow the order in which
+# ngspice expands the instances). The sources below reach the macro's internal nets by their hierarchical
+# names: they hold the integrators out of reset, hold the DAC's drive, and short and sweep each integrator's
+# output as the separate test circuit does.
+MACRO = "drytrim"
+MACRO_NETS = ("int_reset", "q", "qb", "x1p", "x1n", "x2p", "x2n", "vcm", "va", "ib1", "ib2", "idac", "ilad",
+              "bias_good", "supply_good")
+
+
+def die_circuit(vdd):
+    return f"""
+.option itl1=1000 itl2=1000
+VDD vdd 0 {vdd}
+VPD pd 0 0
+VCLK clk 0 0
+VT0 trim0 0 0
+VT1 trim1 0 0
+VT2 trim2 0 0
+VT3 trim3 0 0
+VIP sp 0 0.7
+VIN sn 0 0.7
+RIP sp inp 1k
+RIN sn inn 1k
+XDUT vdd 0 inp inn clk pd trim0 trim1 trim2 trim3 dout ready {MACRO}
+VRST xdut.int_reset 0 0
+VD xdut.q 0 0
+VDB xdut.qb 0 {vdd}
+VOD1 xdut.x1p xdut.x1n 0
+VOD2 xdut.x2p xdut.x2n 0
+"""
+
+
+def check_macro_nets(text):
+    """A source on a hierarchical name that the macro lacks would sit on a new, open node without a word from
+    ngspice, so every internal net that the die circuit reaches must be in the macro's subcircuit."""
+    lines = text.split("\n")
+    start, end = subcircuit_span(lines, MACRO)
+    words = set()
+    for line in lines[start:end + 1]:
+        words.update(word.lower() for word in re.split(r"[\s=()]+", line.split(";")[0]))
+    missing = [net for net in MACRO_NETS if net not in words]
+    if missing:
+        raise TrimError(f"the {MACRO} subcircuit has no net {', '.join(missing)}")
+
+
+# Nodes of the separate test circuit that the macro names otherwise, and those at the top of both circuits
+_RENAMED = {"bgood": "bias_good", "sgood": "supply_good", "rst": "int_reset", "d": "q", "db": "qb"}
+_TOP = {"vdd", "pd", "trim0", "trim1", "trim2", "trim3", "sp", "sn", "inp", "inn"}
+
+
+def die_name(name):
+    """The die circuit's name of a node of the separate test circuit: the sources and input pins keep theirs,
+    and every other node moves inside XDUT."""
+    if name in _TOP:
+        return name
+    return "xdut." + _RENAMED.get(name, name)
+
+
+def has_mismatch(head):
+    """Whether a model header draws mismatch (a sample): it then selects a kit library section ending in
+    _mismatch."""
+    return re.search(r"(?im)^\.lib\s+\S+\s+\w+_mismatch\s*$", Path(head).read_text()) is not None
+
+
+# Nodes that a source of the test circuits drives: a nodeset on them would fight the source.
+DRIVEN = {"vdd", "pd", "rst", "trim0", "trim1", "trim2", "trim3", "d", "db", "sp", "sn",
+          "clk", "xdut.int_reset", "xdut.q", "xdut.qb"}
 _GUESSES = {}
 
 
@@ -227,7 +293,23 @@ def nodesets(text):
     return "\n".join(cards) + "\n"
 
 
+CARD = re.compile(r"^\.nodeset v\(([^)]+)\)=(\S+)$", re.M)
+
+
+def renamed_cards(text, rename):
+    """The .nodeset cards of a file with each node renamed, dropping nodes that a source drives."""
+    cards = [f".nodeset v({rename(name)})={value}" for name, value in CARD.findall(text)
+             if rename(name) not in DRIVEN]
+    if not cards:
+        raise TrimError("the start holds no .nodeset card")
+    return "\n".join(cards) + "\n"
+
+
 def guess(head, vdd, code=0):
+    return f'.include "{guess_path(head, vdd, code)}"\n'
+
+
+def guess_path(head, vdd, code=0):
     """An include of .nodeset cards at the test circuit's operating point under one header and supply.
 
     Each DC solution in a deck starts from zero, and at most corners Newton, gmin stepping and source stepping
@@ -252,7 +334,7 @@ def guess(head, vdd, code=0):
         path = sim.workdir() / f"{name}.nodeset"
         path.write_text(nodesets(text))
         _GUESSES[key] = path
-    return f'.include "{_GUESSES[key]}"\n'
+    return _GUESSES[key]
 
 
 def set_code(code, vdd):
@@ -276,35 +358,72 @@ def leaks_from_files(folder):
     return found
 
 
-def leak_search(name, head, vdd, source="VOD1"):
-    """Run the 16-code leak sweep of one integrator and return the leaks in siemens."""
+def die_guess(head, vdd, cells):
+    """An include of .nodeset cards at the whole macro's operating point in the die circuit. It starts from the
+    separate test circuit's cards under the macro's names and solves the macro once, so that the comparator,
+    the sequencer's nets and the bias lines have cards too."""
+    name = "die_guess"
+    path = sim.workdir() / f"{name}.nodeset"
+    if (str(head), vdd, str(cells)) not in _GUESSES:
+        start = sim.workdir() / f"{name}_start.nodeset"
+        start.write_text(renamed_cards(guess_path(head, vdd).read_text(), die_name))
+        control = [".control", set_code(0, vdd), "dc VIP 0.7 0.7 0.001", "print all", ".endc"]
+        text = sim.run(name, f'.include "{start}"\n' + die_circuit(vdd) + "\n".join(control), head=head,
+                       cells=cells)
+        path.write_text(nodesets(text))
+        _GUESSES[(str(head), vdd, str(cells))] = path
+    return f'.include "{path}"\n'
+
+
+def leak_search(name, head, vdd, source="VOD1", cells=None):
+    """Run the 16-code leak sweep of one integrator and return the leaks in siemens: on the separate test
+    circuit, or on the whole macro in the netlist file cells when that is given."""
     control = [".control"] + leak_commands(source, vdd) + [".endc"]
-    sim.run(name, guess(head, vdd) + circuit(vdd) + "\n".join(control), head=head)
+    if cells is None:
+        sim.run(name, guess(head, vdd) + circuit(vdd) + "\n".join(control), head=head)
+    else:
+        sim.run(name, die_guess(head, vdd, cells) + die_circuit(vdd) + "\n".join(control), head=head,
+                cells=cells)
     return leaks_from_files(sim.workdir())
 
 
-def heads_off_gp(name, head, vdd, source="VOD1", cell="int1"):
-    """G_p of one integrator with its NRL head held off, from a copy of the netlist."""
-    start = guess(head, vdd)
+def heads_off_gp(name, head, vdd, source="VOD1", cell="int1", cells=None):
+    """G_p of one integrator with its NRL head held off, from a copy of the netlist (of the whole macro in the
+    netlist file cells when that is given)."""
     copy = sim.workdir() / f"{name}_cells.spice"
-    copy.write_text(heads_off(sim.netlist().read_text(), cell))
     control = [".control", f"dc {source} -0.005 0.005 0.0025", f"wrdata {name}.txt i({source})", ".endc"]
-    # The copy stands in for the netlist in this one run only.
-    saved = os.environ["SIGNOFF_NETLIST"]
-    os.environ["SIGNOFF_NETLIST"] = str(copy)
-    try:
-        sim.run(name, start + circuit(vdd) + "\n".join(control), head=head)
-    finally:
-        os.environ["SIGNOFF_NETLIST"] = saved
+    if cells is None:
+        start = guess(head, vdd)
+        copy.write_text(heads_off(sim.netlist().read_text(), cell))
+        # The copy stands in for the netlist in this one run only.
+        saved = os.environ["SIGNOFF_NETLIST"]
+        os.environ["SIGNOFF_NETLIST"] = str(copy)
+        try:
+            sim.run(name, start + circuit(vdd) + "\n".join(control), head=head)
+        finally:
+            os.environ["SIGNOFF_NETLIST"] = saved
+    else:
+        start = die_guess(head, vdd, cells)
+        copy.write_text(heads_off(Path(cells).read_text(), cell))
+        sim.run(name, start + die_circuit(vdd) + "\n".join(control), head=head, cells=copy)
     vod, (current,) = sim.table(sim.workdir() / f"{name}.txt", 1)
     return leak_slope(vod, current)
 
 
-def choose_code():
-    """Trim code for the corner's process, from int1's leaks and heads-off G_p at 27 C and 1.2 V."""
+def choose_code(cells=None):
+    """Trim code for the corner's process, from int1's leaks and heads-off G_p at 27 C and 1.2 V.
+
+    Given the netlist file of a whole-circuit deck, a mismatch sample is trimmed on that macro, the die that
+    the deck simulates. Without mismatch every instance of int1 is the same, and the separate test circuit,
+    which solves in a fraction of the time, gives the same leaks."""
     head = sim.header(27, 1.2)
-    leaks = leak_search("trim_search", head, 1.2)
-    gp = heads_off_gp("trim_heads_off", head, 1.2)
+    die = None
+    if cells is not None and has_mismatch(head):
+        die = Path(cells)
+        check_macro_nets(die.read_text())
+        print(f"trim search: on the macro in {die.name}, the die of this mismatch sample", flush=True)
+    leaks = leak_search("trim_search", head, 1.2, cells=die)
+    gp = heads_off_gp("trim_heads_off", head, 1.2, cells=die)
     measured = measured_ratios(leaks, gp)
     code = pick(measured)
     g0, q, residual = fit(leaks, gp)

@@ -57,8 +57,8 @@ XREF VDD VSS pd_a ref
 
 
 def test_transient_prints_finely_and_steps_coarsely():
-    assert top.transient(2e-6) == "tran 5e-10 2e-06 0 1e-09 uic"
-    assert top.transient(2e-6, 0.5e-9) == "tran 5e-10 2e-06 0 5e-10 uic"
+    assert top.transient(2e-6) == "set xtrtol=7\ntran 5e-10 2e-06 0 1e-09 uic"
+    assert top.transient(2e-6, 0.5e-9).split("\n")[-1] == "tran 5e-10 2e-06 0 5e-10 uic"
 
 
 def test_sequencer_pins_keep_the_port_order():

@@ -201,3 +201,51 @@ def test_nodesets_fail_on_a_print_without_nodes():
         trim.nodesets("Note: no simulations run!\nvdd = 1.2\n")
     with pytest.raises(trim.TrimError):
         trim.nodesets("xint1.outp = 0.6.5\n")
+
+
+MACRO = """* macro
+.subckt drytrim VDD VSS INP INN CLK PD TRIM0 TRIM1 TRIM2 TRIM3 DOUT READY
+XREF VDD VSS pd_a vcm ib1 ib2 idac ilad bias_good supply_good ref
+XLAD VDD VSS ilad TRIM0 TRIM1 TRIM2 TRIM3 va ladder
+XRST int_reset int_reset_s pd_a VDD VSS sg13g2_or2_1 ; comment names q
+XINT1 VDD VSS pd_a int_reset ib1 va vcm INP INN x1p x1n int1
+XINT2 VDD VSS pd_a int_reset ib2 va vcm x1p x1n x2p x2n int2
+XCMP VDD VSS clk_cmp_n x2p x2n q qb cmp
+.ends drytrim
+"""
+
+
+def test_macro_nets_of_the_die_circuit():
+    print("every net that the die circuit reaches is in the macro; a renamed one fails")
+    trim.check_macro_nets(MACRO)
+    with pytest.raises(trim.TrimError, match="int_reset"):
+        trim.check_macro_nets(MACRO.replace("int_reset ", "int_rst "))
+    # a net named only in a comment is not in the macro
+    with pytest.raises(trim.TrimError, match="qb"):
+        trim.check_macro_nets(MACRO.replace(" q qb cmp", " q qbar cmp ; qb"))
+    with pytest.raises(trim.TrimError):
+        trim.check_macro_nets(MACRO.replace("drytrim", "other"))
+
+
+def test_die_names_and_cards():
+    print("the separate circuit's nodes under the macro's names, driven nodes dropped")
+    assert trim.die_name("xint1.outp") == "xdut.xint1.outp"
+    assert trim.die_name("bgood") == "xdut.bias_good" and trim.die_name("sgood") == "xdut.supply_good"
+    assert trim.die_name("inp") == "inp" and trim.die_name("x1n") == "xdut.x1n" and trim.die_name("rst") == "xdut.int_reset"
+    cards = ".nodeset v(vcm)=0.65\n.nodeset v(xint1.h)=-2.5e-3\n.nodeset v(sp)=0.7\n"
+    assert trim.renamed_cards(cards, trim.die_name) == ".nodeset v(xdut.vcm)=0.65\n.nodeset v(xdut.xint1.h)=-2.5e-3\n"
+    assert ".nodeset v(xdut.q)" not in trim.renamed_cards(cards + ".nodeset v(q)=0\n", trim.die_name)
+    with pytest.raises(trim.TrimError):
+        trim.renamed_cards("* no cards\n", trim.die_name)
+
+
+def test_mismatch_header(tmp_path):
+    print("a sample's header selects a _mismatch library section; a corner's does not")
+    lib = "/pdk/models/cornerMOSlv.lib"
+    sample = tmp_path / "sample.spice"
+    sample.write_text(f"* tt sample 2\n.lib {lib} mos_tt_mismatch\n.option seed=2\n")
+    corner = tmp_path / "corner.spice"
+    corner.write_text(f"* tt\n.lib {lib} mos_tt\n* mos_tt_mismatch is not selected here\n")
+    assert trim.has_mismatch(sample) and not trim.has_mismatch(corner)
+    with pytest.raises(FileNotFoundError):
+        trim.has_mismatch(tmp_path / "missing.spice")

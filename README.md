@@ -110,6 +110,13 @@ r = 1 - G_net/G_p is nearest 0.62 without exceeding 0.65. A fit of the head law 
 residual. Production cannot hold the heads off without a test mode, and how the leak is read from the bit stream is
 not yet written (see signoff/pending).
 
+The block benches measure the leaks on a test circuit of the reference, ladder, both integrators and the DAC. In a
+mismatch sample the staircase trims the die that it simulates: its trim decks hold the macro in the transient
+deck's own netlist, so that every device takes the same mismatch draw (ngspice draws in the order in which it
+expands the instances), and voltage sources on the macro's internal nets, reached by their hierarchical names, hold
+the integrators out of reset, hold the DAC's drive and sweep int1's output. Without mismatch the two circuits give
+the same leaks (doc/trim-die.md).
+
 int1's output common mode comes from the lower of an NRL replica and a fold-plus-cascode clamp, and its bias is the
 reference's zero-TC current, so that G_p follows neither supply nor temperature. doc/headroom.md gives the stack and
 its window at 1.08 V.
@@ -120,8 +127,9 @@ int1's common-mode reference with an NMOS-side replica of the room that the sink
 requires VDD above about 0.9 to 0.95 V (doc/ref-supply-good.md).
 
 The staircase runs the sequencer's synthesised gate netlist in Icarus through ngspice's d_cosim, while the wake and
-supply benches keep it on transistors (doc/simulation-time.md). Every whole-circuit run uses KLU and a 1 ns largest
-step. The wake, supply and stair benches rerun a deck with 0.5 ns where the supply ramp stops the solver, and say so
+supply benches keep it on transistors (doc/simulation-time.md). Every whole-circuit run uses KLU, a 1 ns largest
+step and ngspice's default truncation tolerance (trtol 7), which ngspice would otherwise lower to 1 for the
+staircase's d_cosim sequencer. The wake, supply and stair benches rerun a deck with 0.5 ns where the supply ramp stops the solver, and say so
 in their output.
 
 int1 is drawn by layout/int1.py, which reads int1's subcircuit and places the kit's PCells one at a time (generated,

@@ -12,7 +12,21 @@ as the sparse solver (`.options klu`). A largest step of 4 ns, or a 2 ns print s
 reference's supply_good comparator switches. With the folded int1 and the room-checking supply_good, a 2 ns largest
 step stopped the wake and supply benches at slow and fast on the board supply node, 0.3 to 0.5 us after PD fell,
 so the run times below, measured with 2 ns, are low. At slow, and at tt with the supply at 1.08 V, a 1 ns
-largest step also stopped the wake bench in its supply ramp, so every whole-circuit bench reruns such a deck with 0.5 ns. ngspice lowers trtol to 1 by itself once a deck holds XSPICE devices.
+largest step also stopped the wake bench in its supply ramp, so every whole-circuit bench reruns such a deck with 0.5 ns.
+
+ngspice lowers the truncation-error tolerance trtol from its default of 7 to 1 once a deck holds XSPICE devices,
+as the staircase's d_cosim sequencer does, unless the control variable xtrtol is set. Every whole-circuit deck now
+sets xtrtol=7, so the staircase steps under the same tolerance as the wake and supply decks, which hold no XSPICE
+device. The staircase deck of the clean-clone CI run of commit 2c234bf at slow was run twice by hand, side by side
+on the eight-core machine with two to four other ngspice runs (schematic):
+
+| trtol | Time points | Run time | Step means (-0.5 FS, 0, +0.5 FS) | READY after PD |
+|---|---|---|---|---|
+| 1 (ngspice's XSPICE default) | 132763 | 973 s | -0.45976, 0.00122, 0.45976 | 2.9385 us |
+| 7 (xtrtol=7) | 80812 | 617 s | -0.45976, 0.00122, 0.46098 | 2.9385 us |
+
+The +0.5 FS means differ by one weight of the sinc2 window (0.12 %FS); the bit streams part from the 70th bit of
+the staircase on, as two runs of a one-bit loop do once one decision moves.
 
 The macro's pin current is taken through a 0 V source (VPIN) between the board's bypass capacitor and the VDD pin,
 so that the capacitor's current is not counted. The supply bench feeds each block's VDD pins through a 0 V source
