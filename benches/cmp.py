@@ -3,6 +3,7 @@
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -20,20 +21,24 @@ I_DAC_BIAS = 4e-6
 OVERSAMPLING = 128
 TARGET_SNDR = 62.0
 
+# The magnitudes run in three decks side by side, each after its own warm-up, so that the bench takes about half
+# the time of one deck of all 30 clocks; its 20 ps largest step resolves spreads of a few ps.
+GROUPS = (MAGNITUDES[:3], MAGNITUDES[3:5], MAGNITUDES[5:])
 
-def sequence():
+
+def sequence(magnitudes=MAGNITUDES):
     """Differential input of each clock and the clocks that are measured, with their expected decisions.
 
     Each measured input follows a large one of the other sign, so that every measured decision moves the latch."""
     levels, measured = list(WARM_UP), []
-    for magnitude in MAGNITUDES:
+    for magnitude in magnitudes:
         for sign in (1, -1):
             levels += [-sign * LARGE, sign * magnitude]
             measured.append((len(levels) - 1, sign, magnitude))
     return levels, measured
 
 
-def deck(levels, vdd):
+def deck(levels, vdd, name="cmp"):
     period = top.PERIOD
     first_edge = period / 2
     inp, inn = [], []
@@ -91,18 +96,17 @@ CDOUT dout 0 5f
 .control
 save v(clk) v(q) i(vcmps)
 tran 10p {stop:.6g} 0 20p
-wrdata cmp_out.dat v(clk) v(q) i(vcmps)
+wrdata {name}_out.dat v(clk) v(q) i(vcmps)
 .endc
 """, stop
 
 
-def main():
-    name, vdd, temp = sim.corner()
-    print(f"cmp at {name}: {vdd} V, {temp} C", flush=True)
-    levels, measured = sequence()
-    body, stop = deck(levels, vdd)
-    sim.run("cmp", body, minutes=10)
-    times, (clock, q, current) = sim.table(sim.workdir() / "cmp_out.dat", 3)
+def run_group(name, magnitudes, vdd):
+    """Decision delays of one deck's measured clocks, and its comparator current averaged over them."""
+    levels, measured = sequence(magnitudes)
+    body, stop = deck(levels, vdd, name)
+    sim.run(name, body, minutes=10)
+    times, (clock, q, current) = sim.table(sim.workdir() / f"{name}_out.dat", 3)
     times, clock, q, current = map(np.asarray, (times, clock, q, current))
 
     # clock edges at the pin, then the latch output's crossing for each measured decision
@@ -112,24 +116,42 @@ def main():
         nominal = period / 2 + index * period
         edge = measure.crossing_time(times, clock, vdd / 2, rising=True, after=nominal - period / 4)
         if edge is None or edge > nominal + period / 4:
-            raise measure.MeasureError(f"no clock edge near {nominal:.4g} s")
+            raise measure.MeasureError(f"{name}: no clock edge near {nominal:.4g} s")
         edges.append(edge)
     signs = [sign for _, sign, _ in measured]
     delays = measure.decision_delays(times, q, edges, signs, vdd / 2, period / 2)
-    for (_, sign, magnitude), delay in zip(measured, delays):
-        print(f"{sign * magnitude * 1e3:+8.1f} mV: DAC edge {delay * 1e9:.3f} ns after CLK", flush=True)
+
+    # comparator supply current, latch and DAC switch gates included, over the measured clocks
+    start = period / 2 + len(WARM_UP) * period
+    average = measure.time_average(times, current, start, times[-1])
+    return measured, delays, average, times[-1] - start
+
+
+def main():
+    name, vdd, temp = sim.corner()
+    print(f"cmp at {name}: {vdd} V, {temp} C", flush=True)
+    with ThreadPoolExecutor(len(GROUPS)) as pool:
+        futures = [pool.submit(run_group, f"cmp{k}", group, vdd) for k, group in enumerate(GROUPS)]
+        results = [future.result() for future in futures]
+
+    delays, charge, span = [], 0.0, 0.0
+    for measured, group_delays, average, length in results:
+        for (_, sign, magnitude), delay in zip(measured, group_delays):
+            print(f"{sign * magnitude * 1e3:+8.1f} mV: DAC edge {delay * 1e9:.3f} ns after CLK", flush=True)
+        delays += group_delays
+        charge += average * length
+        span += length
 
     # spread, latest decision and the error floor that the spread alone sets
     spread = max(delays) - min(delays)
-    floor = measure.edge_error_db(spread, period, OVERSAMPLING)
+    floor = measure.edge_error_db(spread, top.PERIOD, OVERSAMPLING)
     print(f"dac_edge_spread_ns = {spread * 1e9:.4f}", flush=True)
     print(f"dac_edge_late_ns = {max(delays) * 1e9:.4f}", flush=True)
     print(f"edge_error_db = {floor:.2f}", flush=True)
     print(f"edge_cost_at_62db = {measure.sndr_cost_db(TARGET_SNDR, floor):.3f}", flush=True)
 
-    # comparator supply current, latch and DAC switch gates included, over the measured clocks
-    start = period / 2 + len(WARM_UP) * period
-    average = measure.time_average(times, current, start, times[-1])
+    # comparator supply current over the measured clocks of all three decks
+    average = charge / span
     if average <= 0:
         raise measure.MeasureError(f"the comparator's supply current averages {average * 1e6:.3f} uA, not above zero")
     print(f"cmp_current_ua = {average * 1e6:.4f}", flush=True)

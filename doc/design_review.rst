@@ -278,9 +278,10 @@ other figure from the schematic.
    * - DR33
      - CI took 53 to 70 minutes against the 30 aimed at.
      - medium
-     - KLU, a 1 ns largest step, the sequencer's gate netlist in Icarus during the staircase, and start decks that
-       solve int1's schematic for the extracted benches. A clean-clone run took 45 minutes 26 seconds on eight
-       cores, still over the 30 aimed at, mostly in the eight staircase runs.
+     - KLU, a 1 ns largest step, the sequencer's gate netlist in Icarus during the staircase, start decks that
+       solve int1's schematic for the extracted benches, ngspice's default trtol of 7 kept in the staircase deck
+       beside d_cosim, the two signoff configurations run side by side and the cmp bench split into three decks.
+       A clean-clone run of commit 690cb80 took 30 minutes 26 seconds on eight idle cores, before the cmp split.
      - the wall time that .ci/run prints; doc/simulation-time.md; listed in signoff/pending (ci_time)
    * - DR34
      - The loop check's "ideal" run is not ideal (delay rounding, substep weighting, window).

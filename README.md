@@ -20,9 +20,9 @@ current, so VDD - Va does not follow the supply. The code is chosen once at 27 C
 
 ## Results
 
-The figures below are from one clean-clone run of `.ci/run` on commit ac3df77 (its `signoff run
-signoff/drytrim.toml`, 45 minutes for the whole run on eight cores), and the int1-alone figures from `signoff run
-signoff/int1.toml` on the same layout.
+The figures below are from one clean-clone run of `.ci/run` on commit 690cb80 (its `signoff run
+signoff/drytrim.toml`, 30 minutes 26 seconds for the whole run on eight cores), and the int1-alone figures from
+`signoff run signoff/int1.toml` in the same run.
 The int1, int2 and cmfb benches simulate the extracted int1 (marked "extracted"), with every other cell from the
 schematic. The whole-circuit benches (wake, supply and stair) simulate every cell from the schematic, int1 without
 its estimated wire loads and the other cells with theirs. A row marked "pending" is unmet and stands in
@@ -56,11 +56,12 @@ signoff/pending with its reason. The four crossings beyond the sign-off corners 
 | States settled before READY, least of both cases (us of margin) | >= 0 | 0.75 | -0.20 | 0.15 | pending (slow) |
 | Power-down current, CLK running (uA) | <= 1 | 0.048 | 0.007 | 0.537 | met |
 | Active current (mA) | <= 0.75 | 0.169 | | | met (stated at tt) |
-| Staircase against ideal (%FS), nominal / worst of five mismatch samples | <= 2 | 0.12 / 0.91 | | | met (stated at tt) |
-| Staircase against its best line (%FS) | <= 1 | 0.020 | 0.041 | 0.041 | met |
+| Staircase against ideal (%FS), nominal / worst of five mismatch samples, each trimmed on its own die | <= 2 | 0.12 / 1.04 | | | met (stated at tt) |
+| Staircase against its best line (%FS) | <= 1 | 0.020 | 0.020 | 0.000 | met |
 | SNDR at -6 dBFS (dB, model) | >= 62 | | | | pending (model not built) |
 
-Trim codes are 6 (tt), 6 (slow) and 5 (fast). In five mismatch samples at tt, int1's input-referred offset is
+Trim codes are 6 (tt), 6 (slow) and 5 (fast), and 6, 5, 7, 5 and 6 in the staircase's five mismatch samples at
+tt. In five mismatch samples at tt, int1's input-referred offset is
 -1.35 to +1.38 mV (1.2 mV rms). The drawn int1 passes `signoff run signoff/int1.toml` (SIGNOFF PASS: zero DRC
 errors, LVS match, its planted layout fault caught), with a substrate-tie distance of 7.40 um and a least space of
 0.53 um beside wide Metal1 (layout/kit_rules.py).

@@ -125,4 +125,28 @@ A clean-clone run of `.ci/run` on commit ac3df77 took 45 minutes 26 seconds on e
 
 The staircase runs set the run's length. The next clean-clone run, on commit c216ddb, which differs only in its
 documents and its list of open items, took 47 minutes 42 seconds, including `signoff run signoff/int1.toml`, and the run of commit 2c234bf 49 minutes
-0 seconds. All are over the 30 minutes aimed at, which stands in signoff/pending.
+0 seconds.
+
+signoff starts the runs in a fixed order, up to eight at a time: int1, int2, cmfb, ref, wake, supply, stair, then
+the int2 samples, loops and cmp. In the run of 2c234bf the last staircase run started 24.5 minutes in, and
+`signoff run signoff/int1.toml` ran only after drytrim's had ended. Commit 690cb80 kept trtol at 7 in the staircase
+deck (above), and `make signoff` now runs the two configurations side by side. Its clean-clone run took 30 minutes
+26 seconds on eight otherwise idle cores, drytrim's spec check 29 minutes 11 seconds, with these run times:
+
+| Bench | Runs | Run time each |
+|---|---|---|
+| stair (tt, five mismatch samples, slow, fast) | 8 | 10.1 to 11.9 min |
+| wake (tt, slow, fast, fast at 1.08 V), two cases each in parallel | 4 | 7.8 to 14.6 min (slow reran its ramp case with 0.5 ns) |
+| supply (tt, slow, fast) | 3 | 7.8 to 9.0 min |
+| int1 (tt, five mismatch samples, slow, fast) | 8 | 2.7 to 4.9 min |
+| int2 (tt, five mismatch samples, slow, fast) | 8 | 1.9 to 5.2 min |
+| cmp | 3 | 2.7 to 2.9 min |
+| cmfb, ref, loops | 9 | under 2 min |
+
+The cmp runs came last and held the run's last 1.7 minutes alone. The cmp bench now runs its seven magnitudes in
+three decks side by side, each after its own two warm-up clocks, so each decision still follows a large one of the
+other sign. At slow (`signoff sim signoff/drytrim.toml cmp --corner slow --samples 0 -j 1`, idle machine, schematic)
+it took 84 s against about 140 s, with every decision delay, the spread (26.6 ps), the latest edge (3.0395 ns) and
+the error floor (81.41 dB) as in the single deck of the CI run, and the comparator current 1.8270 against 1.8271 uA.
+A largest step of 100 ps in place of 20 ps took 50 s but moved the delays by up to 5 ps and the spread to 32.5 ps,
+so the 20 ps step stays.
