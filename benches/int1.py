@@ -251,14 +251,6 @@ def main():
     print(f"Gm {gm * 1e6:.2f} uS, G_p {gp * 1e9:.2f} nS, A_int {20 * math.log10(gm / gp):.1f} dB, r {r_corner:.3f}, "
           f"unity-gain frequency {unity_hz / 1e6:.3f} MHz, I_dac1 {idac * 1e6:.3f} uA", flush=True)
 
-    # input-referred noise
-    thermal, flicker, total = noise(head, vdd, code)
-    print(f"noise in {BAND[0]:g} Hz to {BAND[1] / 1e3:g} kHz: thermal {thermal * 1e6:.2f} uV, "
-          f"flicker {flicker * 1e6:.2f} uV, total {total * 1e6:.2f} uV", flush=True)
-
-    # held code over the temperature and supply extremes
-    cross = [crossing(hot_cold, supply, code) for hot_cold, supply in EXTREMES]
-
     figures = {
         "code": code,
         "code_step_pct": 100 * step,
@@ -283,16 +275,32 @@ def main():
         "supply_ua": result["supply"] * 1e6,
         "vout_os_mv": abs(offset_mv),
         "offset_signed_mv": offset_mv,
-        "noise_uv": total * 1e6,
-        "noise_thermal_uv": thermal * 1e6,
-        "noise_flicker_uv": flicker * 1e6,
-        "gnet_cross_ns": min(item["least"] for item in cross) * 1e9,
-        "gain_cross_db": min(item["gain"] for item in cross),
-        "a_int_cross_db": min(item["a_int"] for item in cross),
-        "r_cross_min": min(item["r"] for item in cross),
-        "r_cross_max": max(item["r"] for item in cross),
-        "margin_cross_mv": min(item["margin"] for item in cross) * 1e3,
     }
+
+    # A mismatch sample's rows are its G_net and, through the staircase, its step errors, so a sample runs
+    # neither .noise nor the four extremes, which take most of a run and which no row reads there.
+    if trim.has_mismatch(head):
+        print("mismatch sample: .noise and the temperature and supply extremes are not run, as no row reads "
+              "them in a sample", flush=True)
+    else:
+        # input-referred noise
+        thermal, flicker, total = noise(head, vdd, code)
+        print(f"noise in {BAND[0]:g} Hz to {BAND[1] / 1e3:g} kHz: thermal {thermal * 1e6:.2f} uV, "
+              f"flicker {flicker * 1e6:.2f} uV, total {total * 1e6:.2f} uV", flush=True)
+
+        # held code over the temperature and supply extremes
+        cross = [crossing(hot_cold, supply, code) for hot_cold, supply in EXTREMES]
+        figures.update({
+            "noise_uv": total * 1e6,
+            "noise_thermal_uv": thermal * 1e6,
+            "noise_flicker_uv": flicker * 1e6,
+            "gnet_cross_ns": min(item["least"] for item in cross) * 1e9,
+            "gain_cross_db": min(item["gain"] for item in cross),
+            "a_int_cross_db": min(item["a_int"] for item in cross),
+            "r_cross_min": min(item["r"] for item in cross),
+            "r_cross_max": max(item["r"] for item in cross),
+            "margin_cross_mv": min(item["margin"] for item in cross) * 1e3,
+        })
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -231,7 +231,10 @@ other figure from the schematic.
    * - DR26
      - Long lv NMOS mirrors whose drains a switch holds at VDD leak 900 nA of the 1.04 uA power-down current at fast.
      - high
-     - Minimum-length footers driven by PD's inverse in the reference, DAC, int1 and the ladder feed.
+     - Minimum-length footers driven by PD's inverse in the reference, DAC, int1 and the ladder feed. pd_ua is
+       0.537 uA at fast (clean-clone CI of 690cb80, schematic), within the 1 uA limit but above the 0.5 uA aimed
+       at: int1 168 nA, comparator 114 nA, the always-on gates 110 nA, reference 50 nA, int2 45 nA, DAC 26 nA,
+       ladder 20 nA, sequencer 5 nA. No further cut was tried.
      - supply bench, pd_ua at fast and each block's pd_<block>_na share
    * - DR27
      - The staircase under mismatch reaches 3.11 %FS, V_FS is 0.208 V, and sample 4 stops with "Timestep too small".

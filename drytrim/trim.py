@@ -318,8 +318,9 @@ def guess_path(head, vdd, code=0):
     6e-7 of the DAC current that flows in the forced source, which is the size of the leak over a 5 mV sweep.
     The cards only start Newton, and every deck still solves its own circuit. They are made once per header and
     supply, at the code of the first deck that asks, from a deck of one DC point (the plain op of the balanced
-    input did not converge at slow, -40 C, 1.08 V)."""
-    key = (str(head), vdd)
+    input did not converge at slow, -40 C, 1.08 V). Two header files of equal text, such as the corner's own and
+    its copy at 27 C and 1.2 V at tt, share one start."""
+    key = (Path(head).read_text(), vdd)
     if key not in _GUESSES:
         name = f"guess_{len(_GUESSES)}"
         control = [".control", set_code(code, vdd), "dc VIP 0.7 0.7 0.001", "print all", ".endc"]

@@ -90,7 +90,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 | Command | What it does |
 |---|---|
 | `make` | synthesises the sequencer and runs the staircase at the typical corner, printing the three step means and their errors |
-| `make test` | runs the Python tests, then `signoff run` on each configuration in `signoff/` |
+| `make test` | runs the Python tests, then `signoff run` on each configuration in `signoff/`, side by side, and prints their outputs in turn |
 | `make layout` | draws int1 into build/gds/int1.gds and measures its substrate-tie distance and wide-metal spaces |
 | `make layout-png` | redraws doc/int1-layout.png from the GDS |
 | `make loop` | checks the loop coefficients and swings in a discrete-time loop |

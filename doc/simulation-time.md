@@ -75,6 +75,22 @@ cores (`signoff sim signoff/drytrim.toml BENCH --corner CORNER`, mismatch sample
 | cmfb | tt | 6.4 min | 30 min |
 | loops | tt | 0.7 min | 2 min |
 
+## Mismatch samples of the block benches
+
+Only three rows read a mismatch sample: int1's G_net (int1_gnet_mismatch), int2's G_net at -40 C and 1.32 V
+(own_int2_gnet_cold_mismatch) and the staircase's step errors (staircase_ideal_mismatch). In a sample the int1 bench
+therefore runs the trim, the corner's operating point and leak, and the phase deck that gives the offset, but not
+.noise nor the four temperature and supply extremes, and the int2 bench runs int1's trim and the cold, high-supply
+case alone; each says so in its output. Most of a sample's time went into the start decks of the extremes. The
+start decks are also shared by header text now, so that the corner's own header and its copy at 27 C and 1.2 V,
+which are equal at tt, make one start deck, not two.
+
+`signoff sim signoff/drytrim.toml int1 --corner tt -j 4` (schematic start decks, extracted int1, with a two-core CI
+run beside it) then took 31 to 37 s a sample and 103 s for the nominal run, against 2.3 to 4.9 minutes a run in
+the CI run of 690cb80, and gave the same figures: G_net in the samples 11.152 to 12.112 nS (11.152 to 12.111 in
+CI), and the offsets -1.099, +1.381, -1.346, +1.180 and -0.985 mV, as in CI. The int2 bench at tt with its samples
+gave own_int2_gnet_cold_mismatch 12.692 to 13.293 nS, as in CI.
+
 ## Staircase against the transistor sequencer
 
 The staircase at tt was run once with each sequencer (schematic, `signoff sim signoff/drytrim.toml stair --corner
