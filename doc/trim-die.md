@@ -22,8 +22,8 @@ half the time.
 
 ## Runs that check it
 
-These were run by hand on the run folders of the clean-clone CI run of commit 2c234bf (schematic), with the code
-of this commit.
+These were run by hand on the run folders of the clean-clone CI run of commit 2c234bf (schematic), with the bench
+code of commit 690cb80.
 
 - Same draws: in sample 2 at tt, the mismatch threshold shift (delvto) of int1's input devices XM1 and XM2 printed
   by ngspice was -0.5907 mV and -0.3544 mV both in the trim deck on the macro and in the staircase deck itself,
@@ -42,7 +42,7 @@ The codes that the two circuits pick in the five samples at tt are:
 | 4 | 5 (r 0.613) | 5 (r 0.600) |
 | 5 | 6 (r 0.609) | 6 (r 0.603) |
 
-With its own die's code, the staircase of `signoff sim signoff/drytrim.toml stair --corner tt` (schematic, this
-commit) gave a worst step error against ideal of 1.04 %FS over the five samples (sample 2, at -0.5 FS), against
+With its own die's code, the staircase of `signoff sim signoff/drytrim.toml stair --corner tt` (schematic, the
+code of commit 690cb80) gave a worst step error against ideal of 1.04 %FS over the five samples (sample 2, at -0.5 FS), against
 0.91 %FS with the test circuit's codes in the CI run of 2c234bf, within the 2 %FS of staircase_ideal_mismatch.
 The two runs differ also in the truncation tolerance of the staircase deck (doc/simulation-time.md).
