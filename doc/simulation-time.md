@@ -166,3 +166,35 @@ it took 84 s against about 140 s, with every decision delay, the spread (26.6 ps
 the error floor (81.41 dB) as in the single deck of the CI run, and the comparator current 1.8270 against 1.8271 uA.
 A largest step of 100 ps in place of 20 ps took 50 s but moved the delays by up to 5 ps and the spread to 32.5 ps,
 so the 20 ps step stays.
+
+A clean-clone run of commit 39677f0, which adds the cmp split and the lighter mismatch samples below, was green in
+41 minutes 58 seconds on eight cores, drytrim's spec check 40 minutes 21 seconds, with every figure as in the run of
+690cb80. The machine ran slower that hour: the three supply runs, whose decks had not changed, took 41.7
+minutes together against 25.6, and the eight staircase runs 136.0 against 88.1. The 30 minutes aimed at is
+therefore shown only by the run of 690cb80 (30 minutes 26 seconds, 26 seconds over), not on the latest commit, and
+ci_time stays in signoff/pending.
+
+## Two cores
+
+signoff runs as many benches at a time as the cores it may use. A clean-clone run of `.ci/run` on commit 3451c3e
+under `taskset -c 0,1` (two of the eight cores, the other six idle) passed, SIGNOFF OPEN drytrim and SIGNOFF PASS
+int1, in 131 minutes 1 second, over the 120 minutes allowed. drytrim's spec check took 128.5 minutes, as long as
+its runs end to end on two cores:
+
+| Bench | Runs | Sum of run times |
+|---|---|---|
+| stair | 8 | 100.0 min |
+| wake (two cases in parallel in each run) | 4 | 62.2 min (slow 22.3 min, with its ramp case rerun at 0.5 ns) |
+| int1 | 8 | 30.7 min |
+| int2 | 8 | 24.4 min |
+| supply | 3 | 18.9 min |
+| cmp (three decks in parallel in each run) | 3 | 12.6 min |
+| ref, cmfb, loops | 9 | 7.0 min |
+
+The next commit, dc05e36, runs in each mismatch sample of int1 and int2 only what a sample's rows read. The samples
+of those benches took 14.9 and 11.6 minutes in this run, and 31 to 37 s (int1) and 42 to 55 s (int2) a sample at
+tt with four cores in the runs above; at about a minute a sample for both benches, the two-core run would shorten by about 12 minutes, to about 119
+minutes. That is an estimate, not a run, and it leaves no room under 120 minutes, so ci_time stays in
+signoff/pending. The staircase's eight runs (100 minutes) and the wake's four (62 minutes) are most of what is
+left.
+
