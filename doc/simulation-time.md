@@ -198,3 +198,10 @@ minutes. That is an estimate, not a run, and it leaves no room under 120 minutes
 signoff/pending. The staircase's eight runs (100 minutes) and the wake's four (62 minutes) are most of what is
 left.
 
+The cmp bench took up to 4.9 minutes a run on two cores, so its time-out is 12 minutes (it was 8). The largest
+runs on two cores were otherwise within half their time-outs: wake 22.4 of 65, stair 16.8 of 50, int1 7.4 of 100,
+supply 6.5 of 40 and int2 4.3 of 70 minutes.
+
+Tried and not kept: starting each start deck from the previous one's solution in place of zero. On the int1 deck
+at 105 C and 1.32 V of the CI run of 690cb80 (tt sample 3, by hand), Newton still fell back to gmin and source
+stepping, and the deck took 40 to 42 s against 35 s from zero.
