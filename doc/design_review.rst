@@ -293,7 +293,7 @@ other figure from the schematic.
      - The loop check's "ideal" run is not ideal (delay rounding, substep weighting, window).
      - low
      - Belongs to the real-number model, which is not built.
-     - not yet covered: listed in signoff/pending (model rows)
+     - not yet covered: listed in signoff/pending (loop_check_ideal and the model rows)
    * - DR35
      - Bleeding the telescopic pair still misses by 19 to 97 mV at 105 C, 1.08 V.
      - high

@@ -103,7 +103,9 @@ While you design, run one bench at one corner with `signoff sim signoff/drytrim.
 The loop is a cascade of integrators with distributed feedback and a non-return-to-zero DAC, with c1 = Gm1/(C1 fs) =
 0.15, c2 = 0.5 and I_dac2 = 0.225 Gm2 V_FS. `make loop` runs the loop in discrete time: with ideal integrators it
 gives 83.5 dB SNDR at -6 dBFS in 16384 clocks, with the first-integrator state peaking at 77 mV and the second at
-68 mV (loop check, model).
+68 mV (loop check, model). That check is not quite ideal (DR34 in doc/design_review.rst: its delay rounds to
+6.25% of a clock and its substeps weight x1 into x2 by 15/32), so its figures stand until the real-number model
+replaces it (signoff/pending, loop_check_ideal).
 
 The trim code is chosen at 27 C and 1.2 V for the process corner. The bench measures int1's leak G_net at all 16
 codes with the outputs forced, and G_p once with the NRL heads held off, and picks the code whose
