@@ -17,6 +17,13 @@ STEP_CLOCKS = 100
 MEAN_CLOCKS = 80
 PD_FALL = 0.5e-6
 START = PD_FALL + 5.0e-6
+# The staircase steps under a relative tolerance of 1e-3, not the 1e-4 of [spice]. Run by hand on the same decks
+# (schematic), 1e-3 ran 1.52, 1.79 and 1.61 times faster at tt, slow and fast, with READY within 0.1 ns and each
+# step mean within 0.0025 (0.12 %FS, twice the end weight of the sinc2 window), as two runs of a one-bit loop differ
+# once one decision moves; the largest line error was equal at slow and fast and 0.081 against 0.020 %FS at tt
+# (doc/simulation-time.md). The wake and supply decks, whose sequencer is on transistors, keep 1e-4: the wake's
+# ramp at slow stopped with "Timestep too small" 1.38 us in with 1e-3.
+RELTOL = 1e-3
 GATES = ROOT / "build/seq/drytrim_seq.v"
 COMPILED = ROOT / "build/seq/drytrim_seq.vvp"
 
@@ -61,7 +68,7 @@ def main():
 
 .control
 save v(dout) v(ready) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-{top.transient(stop, largest)}
+{top.transient(stop, largest, RELTOL)}
 wrdata stair_out.dat v(dout) v(ready)
 wrdata stair_states.dat v(xdut.x1p)-v(xdut.x1n) v(xdut.x2p)-v(xdut.x2n)
 .endc

@@ -82,13 +82,20 @@ def deck(code, supply, pd, levels=((0.0, 0.0),), clock_start=0.0):
 # ngspice lowers trtol from its default of 7 to 1 once a deck holds XSPICE devices, as the staircase does with
 # its d_cosim sequencer, unless xtrtol is set. The default holds in every whole-circuit deck: with trtol at 1 the
 # staircase at slow took 132763 time points and 973 s, against 80812 and 617 s at 7, with equal step means at
-# -0.5 FS and 0 and one sinc2 weight (0.12 %FS) apart at +0.5 FS (doc/simulation-time.md).
+# -0.5 FS and 0 and one end weight of the sinc2 window (0.061 %FS) apart at +0.5 FS (doc/simulation-time.md).
 TRTOL = 7
 
 
-def transient(stop, largest=TRAN_MAX):
-    """The control lines of a whole-circuit run from zero."""
-    return f"set xtrtol={TRTOL}\ntran {TRAN_STEP:.3g} {stop:.6g} 0 {largest:.3g} uic"
+def transient(stop, largest=TRAN_MAX, reltol=None):
+    """The control lines of a whole-circuit run from zero, with the relative tolerance of [spice] unless reltol is
+    given. The option command in the control block follows the netlist's .option card, so it takes its place."""
+    lines = [f"set xtrtol={TRTOL}"]
+    if reltol is not None:
+        if not 0 < reltol < 0.01:
+            raise ValueError(f"reltol {reltol} is outside (0, 0.01)")
+        lines.append(f"option reltol={reltol:g}")
+    lines.append(f"tran {TRAN_STEP:.3g} {stop:.6g} 0 {largest:.3g} uic")
+    return "\n".join(lines)
 
 
 def run(name, body, minutes, cells=None):

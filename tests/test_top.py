@@ -61,6 +61,16 @@ def test_transient_prints_finely_and_steps_coarsely():
     assert top.transient(2e-6, 0.5e-9).split("\n")[-1] == "tran 5e-10 2e-06 0 5e-10 uic"
 
 
+def test_transient_sets_its_own_reltol_before_the_run():
+    lines = top.transient(2e-6, reltol=1e-3).split("\n")
+    assert lines == ["set xtrtol=7", "option reltol=0.001", "tran 5e-10 2e-06 0 1e-09 uic"]
+    assert "reltol" not in top.transient(2e-6)
+    with pytest.raises(ValueError):
+        top.transient(2e-6, reltol=0)
+    with pytest.raises(ValueError):
+        top.transient(2e-6, reltol=0.1)
+
+
 def test_sequencer_pins_keep_the_port_order():
     inputs, outputs = top.sequencer_pins(GATES)
     assert inputs == ["clk", "pd", "bias_good", "supply_good", "q"]

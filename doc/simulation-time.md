@@ -25,12 +25,50 @@ on the eight-core machine with two to four other ngspice runs (schematic):
 | 1 (ngspice's XSPICE default) | 132763 | 973 s | -0.45976, 0.00122, 0.45976 | 2.9385 us |
 | 7 (xtrtol=7) | 80812 | 617 s | -0.45976, 0.00122, 0.46098 | 2.9385 us |
 
-The +0.5 FS means differ by one weight of the sinc2 window (0.12 %FS); the bit streams part from the 70th bit of
+The +0.5 FS means differ by 0.00122, one flip of the end weight of the sinc2 window (0.061 %FS); the bit streams part from the 70th bit of
 the staircase on, as two runs of a one-bit loop do once one decision moves.
 
 The macro's pin current is taken through a 0 V source (VPIN) between the board's bypass capacitor and the VDD pin,
 so that the capacitor's current is not counted. The supply bench feeds each block's VDD pins through a 0 V source
 of its own in a copy of the netlist and checks that the shares add up to the pin current.
+
+## Relative tolerance of the staircase
+
+[spice] sets reltol=1e-4 for every simulation, which the block benches need for their leak sweeps and which helped
+the kit's MOS models past "Timestep too small". The staircase deck sets `option reltol=1e-3` in its control block,
+after the netlist's .option card. Its decks, with the trim code of each corner, were run by hand with each
+tolerance (plain ngspice runs of the bench's deck, schematic, four to seven runs at a time on eight cores; run time is
+ngspice's total analysis time):
+
+| Corner | reltol | Time points (rejected) | Run time | Step means (-0.5 FS, 0, +0.5 FS) | Largest line error | READY after PD |
+|---|---|---|---|---|---|---|
+| tt | 1e-4 | 102819 (22130) | 1436 s | -0.49756, 0.00122, 0.49878 | 0.020 %FS | 2.7820 us |
+| tt | 1e-3 | 56679 (6731) | 943 s | -0.49756, -0.00122, 0.50000 | 0.081 %FS | 2.7820 us |
+| slow | 1e-4 | 103641 (22828) | 1259 s | -0.45976, 0.00122, 0.46098 | 0.020 %FS | 2.9385 us |
+| slow | 1e-3 | 54795 (6200) | 703 s | -0.45976, -0.00122, 0.45854 | 0.020 %FS | 2.9385 us |
+| fast | 1e-4 | 98958 (20786) | 1151 s | -0.53049, 0.00000, 0.53049 | 0.000 %FS | 2.7037 us |
+| fast | 1e-3 | 57748 (7736) | 714 s | -0.53171, 0.00000, 0.53171 | 0.000 %FS | 2.7038 us |
+
+Each mean moved by at most 0.00244, twice the end weight of the sinc2 window (0.12 %FS), as two runs of a one-bit
+loop differ once one decision moves, and the runs were 1.52, 1.79 and 1.61 times faster. `signoff sim
+signoff/drytrim.toml stair --corner tt --samples 0` then gave the same figures as the hand run at 1e-3 (ideal error
+up to 0.122 %FS, line error up to 0.081 %FS) in 13.4 minutes, with one other ngspice run on the machine.
+
+The wake and supply decks keep 1e-4. The wake's ramp deck at slow with 1e-3 stopped with "Timestep too small" on
+the board supply node 1.38 us in, while the supply was held at 0.8 V.
+
+## The wake's ramp at slow
+
+The wake's ramp deck at slow stops at 6.102 us with a 1 ns largest step, while supply_good rises (doc/failures,
+wake-tt-low-supply-timestep), and is rerun with 0.5 ns. Run by hand from the same deck (schematic), the stop stayed
+at the same time point with itl4=40, with rshunt=1e12, with pivtol=1e-16 and pivrel=1e-5, and with SPARSE in place
+of KLU; it passed that point with a largest step of 0.9 ns or 0.75 ns, and with 1 ns when the board's supply
+resistance was 0.001 ohm in place of 0.5 ohm. The whole 12 us deck then ran through with 0.9 ns in 1026 s (37220
+time points, one other ngspice run on the machine) and with 0.5 ns in 1015 s (46663 time points, alone): in this deck
+the step is mostly set by the truncation error, not by the largest step, so a rerun with 0.9 ns would save nothing
+over 0.5 ns. The rerun stays at 0.5 ns, and the stopped 1 ns run is what the stop costs: 6.8 minutes in a
+run of `signoff sim signoff/drytrim.toml wake --corner slow --samples 0` on commit 61013ae, with four to seven
+ngspice runs on the eight cores.
 
 ## Sequencer in Icarus during the staircase
 

@@ -18,3 +18,11 @@ with the 1 ns largest step, stopped at 6.102 us, 0.10 us after the supply reache
 from 0.03 to 0.49 V within 2.3 ns; ngspice also warned of a singular matrix at the internal node of the DAC's XRBN
 rppd. The cause inside that edge is not found, and the rerun costs about 5 minutes of one run.
 
+Run by hand from the ramp deck of `signoff sim signoff/drytrim.toml wake --corner slow --samples 0` on commit 61013ae
+(schematic), the stop came at the same time point, 6.10225 us, and stayed there with itl4=40, with rshunt=1e12, with
+pivtol=1e-16 and pivrel=1e-5, and with SPARSE in place of KLU. It passed that point with a largest step of 0.9 ns or
+0.75 ns, and with 1 ns when the board's supply resistance was 0.001 ohm in place of 0.5 ohm, and the whole 12 us deck
+ran through with 0.9 ns. So the stop is one time point at which Newton fails however far ngspice cuts the step, and
+which a slightly different step pattern passes. The rerun stays at 0.5 ns: with 0.9 ns the whole deck took 1026 s
+against 1015 s with 0.5 ns, since the truncation error, not the largest step, sets most steps in this deck
+(doc/simulation-time.md).
