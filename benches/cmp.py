@@ -105,7 +105,7 @@ def run_group(name, magnitudes, vdd):
     """Decision delays of one deck's measured clocks, and its comparator current averaged over them."""
     levels, measured = sequence(magnitudes)
     body, stop = deck(levels, vdd, name)
-    sim.run(name, body, minutes=10)
+    sim.run(name, body)
     times, (clock, q, current) = sim.table(sim.workdir() / f"{name}_out.dat", 3)
     times, clock, q, current = map(np.asarray, (times, clock, q, current))
 

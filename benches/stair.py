@@ -74,7 +74,7 @@ wrdata stair_states.dat v(xdut.x1p)-v(xdut.x1n) v(xdut.x2p)-v(xdut.x2n)
 .endc
 """
 
-    top.run("stair", body, minutes=40, cells=cells)
+    top.run("stair", body, cells=cells)
     times, (dout, ready) = sim.table(sim.workdir() / "stair_out.dat", 2)
     times = np.asarray(times)
 

@@ -42,7 +42,7 @@ wrdata supply_blocks.dat {shares}
 .endc
 """
 
-    top.run("supply", body, minutes=20, cells=cells)
+    top.run("supply", body, cells=cells)
     times, (ready, current) = sim.table(sim.workdir() / "supply.dat", 2)
     times, ready, current = map(np.asarray, (times, ready, current))
     block_times, block_currents = sim.table(sim.workdir() / "supply_blocks.dat", len(groups))

@@ -39,7 +39,7 @@ wrdata {name}_states.dat {STATES}
 .endc
 """
 
-    top.run(name, body, minutes=20)
+    top.run(name, body)
     times, (ready,) = sim.table(sim.workdir() / f"{name}_ready.dat", 1)
     state_times, states = sim.table(sim.workdir() / f"{name}_states.dat", 4)
     return np.asarray(times), np.asarray(ready), np.asarray(state_times), [np.asarray(state) for state in states]

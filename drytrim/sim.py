@@ -58,18 +58,17 @@ def corner():
         raise SimulationError(f"{missing} is not set: run the bench through signoff") from None
 
 
-def run(name, body, head=None, minutes=30, cells=None):
-    """Run one deck in the bench folder and return its log. Any ngspice error raises SimulationError."""
+def run(name, body, head=None, cells=None):
+    """Run one deck in the bench folder and return its log. Any ngspice error raises SimulationError.
+
+    A deck has no time limit of its own: a wall-clock limit here failed whole runs on a loaded machine while
+    ngspice was still stepping. The bench's time-out in its signoff configuration bounds the whole run."""
     folder = workdir()
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(f"* {name}\n.include \"{head or header()}\"\n.include \"{cells or netlist()}\"\n{body}\n.end\n")
     print(f"running {name}", flush=True)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice did not finish") from None
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     text = done.stdout + done.stderr
     log.write_text(text)
     found = ERRORS.search(text)

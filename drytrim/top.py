@@ -98,20 +98,20 @@ def transient(stop, largest=TRAN_MAX, reltol=None):
     return "\n".join(lines)
 
 
-def run(name, body, minutes, cells=None):
+def run(name, body, cells=None):
     """Run a whole-circuit deck built by body(largest step), with half that step where the supply ramp stops it.
 
     At slow, and at tt with the supply at 1.08 V, the wake bench's ramp stopped with "Timestep too small" on the
     board supply node with a 1 ns largest step, and ran through with 0.5 ns. A deck that runs with 1 ns is not
     rerun, so its figures do not change."""
     try:
-        return sim.run(name, body(TRAN_MAX), minutes=minutes, cells=cells)
+        return sim.run(name, body(TRAN_MAX), cells=cells)
     except sim.SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
     print(f"{name}: timestep too small with a {TRAN_MAX * 1e9:g} ns largest step, rerun with {TRAN_MAX * 0.5e9:g} ns",
           flush=True)
-    return sim.run(name, body(TRAN_MAX / 2), minutes=2 * minutes, cells=cells)
+    return sim.run(name, body(TRAN_MAX / 2), cells=cells)
 
 
 # Sequencer as its gate netlist in Icarus

@@ -132,23 +132,23 @@ def test_whole_circuit_run_retries_a_stopped_ramp_with_half_the_step(monkeypatch
     print("whole-circuit run with a stopped ramp")
     calls = []
 
-    def fake_run(name, body, minutes, cells=None):
-        calls.append((body, minutes))
+    def fake_run(name, body, cells=None):
+        calls.append(body)
         if len(calls) == 1:
             raise top.sim.SimulationError(f"{name}: ngspice failed (Timestep too small)")
         return "done"
 
     monkeypatch.setattr(top.sim, "run", fake_run)
-    assert top.run("case", lambda largest: f"step {largest:g}", minutes=20) == "done"
-    assert calls == [("step 1e-09", 20), ("step 5e-10", 40)]
+    assert top.run("case", lambda largest: f"step {largest:g}") == "done"
+    assert calls == ["step 1e-09", "step 5e-10"]
 
 
 def test_whole_circuit_run_passes_other_failures_on(monkeypatch):
     print("whole-circuit run with another failure")
 
-    def fake_run(name, body, minutes, cells=None):
+    def fake_run(name, body, cells=None):
         raise top.sim.SimulationError(f"{name}: ngspice failed (singular matrix)")
 
     monkeypatch.setattr(top.sim, "run", fake_run)
     with pytest.raises(top.sim.SimulationError):
-        top.run("case", lambda largest: "deck", minutes=20)
+        top.run("case", lambda largest: "deck")
