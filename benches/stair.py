@@ -17,15 +17,9 @@ STEP_CLOCKS = 100
 MEAN_CLOCKS = 80
 PD_FALL = 0.5e-6
 START = PD_FALL + 5.0e-6
-# The staircase steps under a relative tolerance of 1e-3, not the 1e-4 of [spice]. Run by hand on the same decks
-# (schematic), 1e-3 ran 1.52, 1.79 and 1.61 times faster at tt, slow and fast, with READY within 0.1 ns and each
-# step mean within 0.0025 (0.12 %FS, twice the end weight of the sinc2 window), as two runs of a one-bit loop differ
-# once one decision moves; the largest line error was equal at slow and fast and 0.081 against 0.020 %FS at tt
-# (doc/simulation-time.md). In a clean-clone CI run the deck of tt's first mismatch sample stopped with "Timestep too
-# small" at 7.3 us with 1e-3, with a 1 ns and with a 0.5 ns largest step, so a stopped deck is rerun with the
-# tolerance of [spice] (top.run). The wake and supply decks, whose sequencer is on transistors, keep 1e-4: the
-# wake's ramp at slow stopped 1.38 us in with 1e-3.
-RELTOL = 1e-3
+# The staircase keeps the relative tolerance of [spice], 1e-4. With 1e-3 its nominal decks ran 1.5 to 1.8 times
+# faster by hand, but in a clean-clone CI run two of the five mismatch samples stopped with "Timestep too small" and
+# the deck at slow with a time reversal in d_cosim's Icarus shim (doc/simulation-time.md).
 GATES = ROOT / "build/seq/drytrim_seq.v"
 COMPILED = ROOT / "build/seq/drytrim_seq.vvp"
 
@@ -65,18 +59,18 @@ def main():
     stop = START + len(LEVELS) * length
     levels = [(point, value * top.V_FS) for point, value in top.steps(LEVELS[1:], START + length, length, LEVELS[0])]
     supply, pd = top.power_up(vdd, PD_FALL)
-    def body(tran):
+    def body(largest):
         return top.deck(code, supply=supply, pd=pd, levels=levels) + f"""
 
 .control
 save v(dout) v(ready) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-{tran}
+{top.transient(stop, largest)}
 wrdata stair_out.dat v(dout) v(ready)
 wrdata stair_states.dat v(xdut.x1p)-v(xdut.x1n) v(xdut.x2p)-v(xdut.x2n)
 .endc
 """
 
-    top.run("stair", body, stop, cells=cells, reltol=RELTOL)
+    top.run("stair", body, cells=cells)
     times, (dout, ready) = sim.table(sim.workdir() / "stair_out.dat", 2)
     times = np.asarray(times)
 

@@ -30,19 +30,19 @@ def main():
 
     # power-down with CLK running, then active after READY
     supply, pd = top.power_up(vdd, PD_FALL)
-    def body(tran):
+    def body(largest):
         return top.deck(code, supply=supply, pd=pd, levels=[(0.0, INPUT_FS * top.V_FS)]) + f"""
 
 .control
 save v(ready) i(vpin) {" ".join(f"i(v.xdut.vsh_{group})" for group in groups)}
-{tran}
+{top.transient(STOP, largest)}
 let supply_current = i(vpin)
 wrdata supply.dat v(ready) supply_current
 wrdata supply_blocks.dat {shares}
 .endc
 """
 
-    top.run("supply", body, STOP, cells=cells)
+    top.run("supply", body, cells=cells)
     times, (ready, current) = sim.table(sim.workdir() / "supply.dat", 2)
     times, ready, current = map(np.asarray, (times, ready, current))
     block_times, block_currents = sim.table(sim.workdir() / "supply_blocks.dat", len(groups))

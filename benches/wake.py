@@ -28,18 +28,18 @@ STATES = "v(xdut.x1p)-v(xdut.x1n) v(xdut.x2p)-v(xdut.x2n) (v(xdut.x1p)+v(xdut.x1
 
 
 def run_case(name, code, supply, pd, stop):
-    def body(tran):
+    def body(largest):
         return top.deck(code, supply=supply, pd=pd, levels=[(0.0, INPUT_FS * top.V_FS)]) + f"""
 
 .control
 save v(ready) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcm) v(xdut.ib1)
-{tran}
+{top.transient(stop, largest)}
 wrdata {name}_ready.dat v(ready)
 wrdata {name}_states.dat {STATES}
 .endc
 """
 
-    top.run(name, body, stop)
+    top.run(name, body)
     times, (ready,) = sim.table(sim.workdir() / f"{name}_ready.dat", 1)
     state_times, states = sim.table(sim.workdir() / f"{name}_states.dat", 4)
     return np.asarray(times), np.asarray(ready), np.asarray(state_times), [np.asarray(state) for state in states]

@@ -285,9 +285,10 @@ other figure from the schematic.
        solve int1's schematic for the extracted benches, ngspice's default trtol of 7 kept in the staircase deck
        beside d_cosim, the two signoff configurations run side by side and the cmp bench split into three decks.
        Mismatch samples of int1 and int2 run only what their rows read. A clean-clone run of commit 690cb80 took
-       30 minutes 26 seconds on eight idle cores, before the last two changes, and one of 39677f0 41 minutes 58
-       seconds on a slower hour (its unchanged supply runs took 1.6 times as long). On two cores commit 3451c3e
-       took 131 minutes, over the 120 allowed; the sample change is estimated at about 12 minutes less, not run.
+       30 minutes 26 seconds on eight idle cores, one of 39677f0 41 minutes 58 seconds in a slower hour, and one of
+       3a33d18 58 minutes 56 seconds on a host on which the unchanged supply runs took about twice as long; that
+       run failed with the staircase under reltol 1e-3, which is not kept. On two cores commit 3451c3e took 131
+       minutes, over the 120 allowed; the lighter samples are estimated at about 12 minutes less, not run.
      - the wall time that .ci/run prints; doc/simulation-time.md; listed in signoff/pending (ci_time)
    * - DR34
      - The loop check's "ideal" run is not ideal (delay rounding, substep weighting, window).

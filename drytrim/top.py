@@ -86,45 +86,25 @@ def deck(code, supply, pd, levels=((0.0, 0.0),), clock_start=0.0):
 TRTOL = 7
 
 
-def transient(stop, largest=TRAN_MAX, reltol=None):
-    """The control lines of a whole-circuit run from zero, with the relative tolerance of [spice] unless reltol is
-    given. The option command in the control block follows the netlist's .option card, so it takes its place."""
-    lines = [f"set xtrtol={TRTOL}"]
-    if reltol is not None:
-        if not 0 < reltol < 0.01:
-            raise ValueError(f"reltol {reltol} is outside (0, 0.01)")
-        lines.append(f"option reltol={reltol:g}")
-    lines.append(f"tran {TRAN_STEP:.3g} {stop:.6g} 0 {largest:.3g} uic")
-    return "\n".join(lines)
+def transient(stop, largest=TRAN_MAX):
+    """The control lines of a whole-circuit run from zero."""
+    return f"set xtrtol={TRTOL}\ntran {TRAN_STEP:.3g} {stop:.6g} 0 {largest:.3g} uic"
 
 
-def run(name, body, stop, cells=None, reltol=None):
-    """Run a whole-circuit deck built by body(control lines of its transient), up to stop seconds, and return its
-    log. A deck that stops with "Timestep too small" is rerun with the next, safer settings in turn: the tolerance
-    of [spice] in place of a given reltol, then half the largest step.
+def run(name, body, cells=None):
+    """Run a whole-circuit deck built by body(largest step), with half that step where the supply ramp stops it.
 
-    The staircase steps under reltol 1e-3, with which one mismatch sample at tt stopped at 7.3 us whatever the
-    largest step; the same decks with the tolerance of [spice] ran through in every earlier clean-clone run. At slow,
-    and at tt with the supply at 1.08 V, the wake bench's ramp stopped on the board supply node with a 1 ns largest
-    step and ran through with 0.5 ns. A deck that runs with its first settings is not rerun, so its figures do not
-    change."""
-    attempts = [(TRAN_MAX, reltol)]
-    if reltol is not None:
-        attempts.append((TRAN_MAX, None))
-    attempts.append((TRAN_MAX / 2, None))
-    for index, (largest, tolerance) in enumerate(attempts):
-        if index:
-            print(f"{name}: timestep too small with {_settings(*attempts[index - 1])}, rerun with "
-                  f"{_settings(largest, tolerance)}", flush=True)
-        try:
-            return sim.run(name, body(transient(stop, largest, tolerance)), cells=cells)
-        except sim.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or index == len(attempts) - 1:
-                raise
-
-
-def _settings(largest, reltol):
-    return f"a {largest * 1e9:g} ns largest step and " + (f"reltol {reltol:g}" if reltol else "the reltol of [spice]")
+    At slow, and at tt with the supply at 1.08 V, the wake bench's ramp stopped with "Timestep too small" on the
+    board supply node with a 1 ns largest step, and ran through with 0.5 ns. A deck that runs with 1 ns is not
+    rerun, so its figures do not change."""
+    try:
+        return sim.run(name, body(TRAN_MAX), cells=cells)
+    except sim.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+    print(f"{name}: timestep too small with a {TRAN_MAX * 1e9:g} ns largest step, rerun with {TRAN_MAX * 0.5e9:g} ns",
+          flush=True)
+    return sim.run(name, body(TRAN_MAX / 2), cells=cells)
 
 
 # Sequencer as its gate netlist in Icarus

@@ -61,16 +61,6 @@ def test_transient_prints_finely_and_steps_coarsely():
     assert top.transient(2e-6, 0.5e-9).split("\n")[-1] == "tran 5e-10 2e-06 0 5e-10 uic"
 
 
-def test_transient_sets_its_own_reltol_before_the_run():
-    lines = top.transient(2e-6, reltol=1e-3).split("\n")
-    assert lines == ["set xtrtol=7", "option reltol=0.001", "tran 5e-10 2e-06 0 1e-09 uic"]
-    assert "reltol" not in top.transient(2e-6)
-    with pytest.raises(ValueError):
-        top.transient(2e-6, reltol=0)
-    with pytest.raises(ValueError):
-        top.transient(2e-6, reltol=0.1)
-
-
 def test_sequencer_pins_keep_the_port_order():
     inputs, outputs = top.sequencer_pins(GATES)
     assert inputs == ["clk", "pd", "bias_good", "supply_good", "q"]
@@ -128,40 +118,19 @@ def test_split_supply_rejects_an_unassigned_or_missing_instance():
                          {"ref": ("XREF",), "sequencer": ("XMH",), "always_on": ("XPDI",)})
 
 
-def _stopping(calls, stops):
-    def fake_run(name, body, cells=None):
-        calls.append(body)
-        if len(calls) <= stops:
-            raise top.sim.SimulationError(f"{name}: ngspice failed (Timestep too small)")
-        return "done"
-    return fake_run
-
-
 def test_whole_circuit_run_retries_a_stopped_ramp_with_half_the_step(monkeypatch):
     print("whole-circuit run with a stopped ramp")
     calls = []
-    monkeypatch.setattr(top.sim, "run", _stopping(calls, 1))
-    assert top.run("case", lambda tran: tran.split("\n")[-1], 2e-6) == "done"
-    assert calls == ["tran 5e-10 2e-06 0 1e-09 uic", "tran 5e-10 2e-06 0 5e-10 uic"]
 
+    def fake_run(name, body, cells=None):
+        calls.append(body)
+        if len(calls) == 1:
+            raise top.sim.SimulationError(f"{name}: ngspice failed (Timestep too small)")
+        return "done"
 
-def test_whole_circuit_run_drops_its_own_reltol_before_the_step(monkeypatch):
-    print("whole-circuit run with its own reltol that stops twice")
-    calls = []
-    monkeypatch.setattr(top.sim, "run", _stopping(calls, 2))
-    assert top.run("case", lambda tran: tran, 2e-6, reltol=1e-3) == "done"
-    assert calls == ["set xtrtol=7\noption reltol=0.001\ntran 5e-10 2e-06 0 1e-09 uic",
-                     "set xtrtol=7\ntran 5e-10 2e-06 0 1e-09 uic",
-                     "set xtrtol=7\ntran 5e-10 2e-06 0 5e-10 uic"]
-
-
-def test_whole_circuit_run_fails_after_its_last_settings(monkeypatch):
-    print("whole-circuit run that stops with every setting")
-    calls = []
-    monkeypatch.setattr(top.sim, "run", _stopping(calls, 3))
-    with pytest.raises(top.sim.SimulationError):
-        top.run("case", lambda tran: tran, 2e-6, reltol=1e-3)
-    assert len(calls) == 3
+    monkeypatch.setattr(top.sim, "run", fake_run)
+    assert top.run("case", lambda largest: f"step {largest:g}") == "done"
+    assert calls == ["step 1e-09", "step 5e-10"]
 
 
 def test_whole_circuit_run_passes_other_failures_on(monkeypatch):
@@ -172,5 +141,4 @@ def test_whole_circuit_run_passes_other_failures_on(monkeypatch):
 
     monkeypatch.setattr(top.sim, "run", fake_run)
     with pytest.raises(top.sim.SimulationError):
-        top.run("case", lambda tran: "deck", 2e-6)
-
+        top.run("case", lambda largest: "deck")

@@ -32,11 +32,11 @@ The macro's pin current is taken through a 0 V source (VPIN) between the board's
 so that the capacitor's current is not counted. The supply bench feeds each block's VDD pins through a 0 V source
 of its own in a copy of the netlist and checks that the shares add up to the pin current.
 
-## Relative tolerance of the staircase
+## Relative tolerance of the staircase, tried and not kept
 
 [spice] sets reltol=1e-4 for every simulation, which the block benches need for their leak sweeps and which helped
-the kit's MOS models past "Timestep too small". The staircase deck sets `option reltol=1e-3` in its control block,
-after the netlist's .option card. Its decks, with the trim code of each corner, were run by hand with each
+the kit's MOS models past "Timestep too small". The staircase deck was tried with `option reltol=1e-3` in its
+control block, after the netlist's .option card. Its decks, with the trim code of each corner, were run by hand with each
 tolerance (plain ngspice runs of the bench's deck, schematic, four to seven runs at a time on eight cores; run time is
 ngspice's total analysis time):
 
@@ -55,7 +55,14 @@ signoff/drytrim.toml stair --corner tt --samples 0` then gave the same figures a
 up to 0.122 %FS, line error up to 0.081 %FS) in 13.4 minutes, with one other ngspice run on the machine.
 
 The wake and supply decks keep 1e-4. The wake's ramp deck at slow with 1e-3 stopped with "Timestep too small" on
-the board supply node 1.38 us in, while the supply was held at 0.8 V.
+the board supply node 1.38 us in, while the supply was held at 0.8 V. In the first clean-clone run with 1e-3, the
+staircase of tt's first mismatch sample stopped at 7.3 us with 0.5 ns after stopping with 1 ns (doc/failures,
+stair-reltol-sample-stop). The next commit, 3a33d18, reran a stopped staircase deck with 1e-4 before halving its
+step. Its clean-clone run on eight cores failed in 58 minutes 56 seconds: the staircases of tt's first and third
+samples stopped under 1e-3 at 3.48 and 16.84 us and were rerun, and the staircase at slow ended 1.876 us in with
+"time reversal in Icarus Shim VPI", d_cosim's Icarus falling behind a time point that ngspice withdrew, so
+staircase_line had no value at slow. The staircase deck therefore keeps 1e-4, as in the green runs of 690cb80,
+39677f0 and 3451c3e.
 
 ## The wake's ramp at slow
 
@@ -239,6 +246,20 @@ left.
 The cmp bench took up to 4.9 minutes a run on two cores, so its time-out is 12 minutes (it was 8). The largest
 runs on two cores were otherwise within half their time-outs: wake 22.4 of 65, stair 16.8 of 50, int1 7.4 of 100,
 supply 6.5 of 40 and int2 4.3 of 70 minutes.
+
+## Runs of commit 2453783 side by side, stopped
+
+Two clean-clone runs of `.ci/run` on commit 2453783 (the staircase under reltol 1e-3, no wall-clock limit of a deck)
+were started together, one under `taskset -c 2-7` (six cores) and one under `taskset -c 0,1` (two cores), so that
+both times could be read on the same commit. Both were stopped about 44 minutes in, once tt's first
+mismatch sample had stopped with reltol 1e-3 (doc/failures, stair-reltol-sample-stop), which would have failed
+both. The runs slowed each other: on six cores the three supply runs took 18.8 to 20.7 minutes against 7.8 to 9.0
+in the run of 690cb80, the wake runs at tt and fast 24.2 and 24.5 minutes, and int1_alone at tt 14.9 minutes,
+within its 15-minute time-out, which is now 40 minutes. On two cores the int1 bench's nominal runs took 8.5, 9.7
+and 12.4 minutes, 30.6 together against about 15.8 in the two-core run of 3451c3e (30.7 minutes for the bench less
+14.9 for its samples), and its five samples 10.1 minutes together against 14.9. The six-core run of commit ea1e385
+before them had failed wake and supply runs at the decks' own 20-minute limits (doc/failures,
+deck-wall-clock-limit). No two-core time of the current benches was measured.
 
 Tried and not kept: starting each start deck from the previous one's solution in place of zero. On the int1 deck
 at 105 C and 1.32 V of the CI run of 690cb80 (tt sample 3, by hand), Newton still fell back to gmin and source
