@@ -18,6 +18,8 @@ VA_SPAN = 0.8
 COARSE_POINTS = 81
 FINE_POINTS = 41
 LEAK_SPAN = 0.005
+# nodes that a source of the bench circuit drives, where a nodeset would fight the source
+DRIVEN = {"vdd", "pd", "rst", "vas", "sp", "sn"}
 
 
 class BenchError(RuntimeError):
@@ -45,7 +47,27 @@ VOD outp outn 0
 """
 
 
-def leak_sweep(head, vdd, first, last, points, name):
+def start(name, head, vdd, va):
+    """An include of .nodeset cards at int1's operating point at one VA, solved on int1's schematic.
+
+    From zero, each operating point of the extracted cell's 500 devices took one to two minutes of gmin stepping,
+    and the schematic's 94 devices take a few seconds. The cards only start Newton: every deck still solves the
+    extracted cell, and ngspice ignores the cards of nodes that the extracted cell lacks, with a warning. Cards
+    taken at another VA did not start Newton where the NRL is near its target strength."""
+    if not trim.SCHEMATIC_INT1.is_file():
+        raise BenchError(f"{trim.SCHEMATIC_INT1} is missing: run make layout")
+    cells = sim.workdir() / "alone_start_cells.spice"
+    cells.write_text(trim.with_subcircuit(sim.netlist().read_text(), trim.SCHEMATIC_INT1.read_text()))
+
+    # one DC point rather than op, as in the trim search's start
+    control = [".control", "dc VIP 0.7 0.7 0.001", "print all", ".endc"]
+    text = sim.run(name, circuit(vdd, va) + trim.QUICK_START + "\n".join(control), head=head, cells=cells)
+    path = sim.workdir() / f"{name}.nodeset"
+    path.write_text(trim.nodesets(text, DRIVEN))
+    return f'.include "{path}"\n'
+
+
+def leak_sweep(head, vdd, first, last, points, name, begin=""):
     """G_net at evenly spaced VA from first to last, from a forced sweep of the output at each VA.
 
     One nested DC sweep (VA inside, the output outside) follows each operating point from
@@ -54,7 +76,7 @@ def leak_sweep(head, vdd, first, last, points, name):
     step = (last - first) / (points - 1)
     control = [".control", f"dc VVA {first} {last} {step} VOD {-LEAK_SPAN} {LEAK_SPAN} {LEAK_SPAN}",
                f"wrdata {name}.txt i(VOD)", ".endc"]
-    sim.run(name, circuit(vdd, first) + "\n".join(control), head=head)
+    sim.run(name, begin + circuit(vdd, first) + "\n".join(control), head=head)
     va, (current,) = sim.table(sim.workdir() / f"{name}.txt", 1)
     return leaks_from_nested(va, current, points)
 
@@ -119,13 +141,13 @@ def excess_phase(freq, gm, admittance, conductance):
     return -(angle + 90.0), unity
 
 
-def ac(head, vdd, va):
+def ac(head, vdd, va, begin=""):
     """Gm(jw) and Y_out(jw) of int1 with its outputs forced."""
     control = [".control", "alter VIP ac=0.5", "alter VIN ac=-0.5",
                "ac dec 40 1k 100meg", "wrdata alone_gm.txt real(i(VOD)) imag(i(VOD))",
                "alter VIP ac=0", "alter VIN ac=0", "alter VOD ac=1",
                "ac dec 40 1k 100meg", "wrdata alone_y.txt real(i(VOD)) imag(i(VOD))", ".endc"]
-    sim.run("alone_ac", circuit(vdd, va) + "\n".join(control), head=head)
+    sim.run("alone_ac", begin + circuit(vdd, va) + "\n".join(control), head=head)
     folder = sim.workdir()
     freq, (gre, gim) = sim.table(folder / "alone_gm.txt", 2)
     freq_y, (yre, yim) = sim.table(folder / "alone_y.txt", 2)
@@ -140,7 +162,8 @@ def main():
     head = sim.header()
 
     # sweep VA coarsely from the NRL held off, so G_p is the first point
-    va, gnet = leak_sweep(head, vdd, vdd, vdd - VA_SPAN, COARSE_POINTS, "alone_coarse")
+    begin = start("alone_start_coarse", head, vdd, vdd)
+    va, gnet = leak_sweep(head, vdd, vdd, vdd - VA_SPAN, COARSE_POINTS, "alone_coarse", begin)
     gp = gnet[0]
     if gp <= 0:
         raise BenchError(f"G_p is {gp * 1e9:.1f} nS with the NRL off")
@@ -149,14 +172,16 @@ def main():
 
     # refine VA for the target r inside the bracketing step
     _, k = crossing(va, ratio, TARGET_R)
-    va_fine, gnet_fine = leak_sweep(head, vdd, va[k], va[k + 1], FINE_POINTS, "alone_fine")
+    begin = start("alone_start_fine", head, vdd, va[k])
+    va_fine, gnet_fine = leak_sweep(head, vdd, va[k], va[k + 1], FINE_POINTS, "alone_fine", begin)
     ratio_fine = 1 - gnet_fine / gp
     va_set, _ = crossing(va_fine, ratio_fine, TARGET_R)
     gnet = float(np.interp(va_set, va_fine[::-1], gnet_fine[::-1]))
     r = 1 - gnet / gp
 
     # excess phase at the unity-gain frequency
-    freq, gm, admittance = ac(head, vdd, va_set)
+    begin = start("alone_start_ac", head, vdd, va_set)
+    freq, gm, admittance = ac(head, vdd, va_set, begin)
     lag, unity = excess_phase(freq, gm, admittance, gnet)
     print(f"VA {va_set:.5f} V, r {r:.4f}, Gm {gm[0].real * 1e6:.2f} uS, unity-gain frequency {unity / 1e6:.4f} MHz, "
           f"signed excess phase {lag:.4f} deg", flush=True)

@@ -278,14 +278,23 @@ DRIVEN = {"vdd", "pd", "rst", "trim0", "trim1", "trim2", "trim3", "d", "db", "sp
           "clk", "xdut.int_reset", "xdut.q", "xdut.qb"}
 _GUESSES = {}
 
+# The trim search's start deck, at 27 C and 1.2 V, solves from zero with ngspice's own iteration limits: the
+# raised limits of the test circuit let every failing gmin step run 1000 Newton iterations there. At ss, tt and
+# ff it took 3 to 9 s against 27 to 58 s, with node voltages within 6 uV of the raised limits' start. The starts
+# at the temperature and supply extremes keep the raised limits: where int2's NRL head carries no current, at
+# -40 C and 1.32 V, its head node is free within ngspice's tolerances, and the quicker path left it 0.2 V from
+# where the decks at the held code converge, which cost those decks minutes of gmin stepping
+# (doc/simulation-time.md).
+QUICK_START = ".option itl1=100 itl2=50\n"
 
-def nodesets(text):
+
+def nodesets(text, driven=DRIVEN):
     """.nodeset cards from a printed operating point ("name = value" lines), skipping driven nodes, branch
     currents and the devices' internal nodes; a print with no node voltage raises TrimError."""
     cards = []
     for match in NODE.finditer(text):
         name, value = match[1].lower(), match[2]
-        if name in DRIVEN:
+        if name in driven:
             continue
         cards.append(f".nodeset v({name})={value}")
     if not cards:
@@ -305,11 +314,11 @@ def renamed_cards(text, rename):
     return "\n".join(cards) + "\n"
 
 
-def guess(head, vdd, code=0):
-    return f'.include "{guess_path(head, vdd, code)}"\n'
+def guess(head, vdd, code=0, limits=""):
+    return f'.include "{guess_path(head, vdd, code, limits)}"\n'
 
 
-def guess_path(head, vdd, code=0):
+def guess_path(head, vdd, code=0, limits=""):
     """An include of .nodeset cards at the test circuit's operating point under one header and supply.
 
     Each DC solution in a deck starts from zero, and at most corners Newton, gmin stepping and source stepping
@@ -331,7 +340,7 @@ def guess_path(head, vdd, code=0):
             raise TrimError(f"{SCHEMATIC_INT1} is missing: run make layout")
         cells = sim.workdir() / f"{name}_cells.spice"
         cells.write_text(with_subcircuit(sim.netlist().read_text(), SCHEMATIC_INT1.read_text()))
-        text = sim.run(name, circuit(vdd) + "\n".join(control), head=head, cells=cells)
+        text = sim.run(name, circuit(vdd) + limits + "\n".join(control), head=head, cells=cells)
         path = sim.workdir() / f"{name}.nodeset"
         path.write_text(nodesets(text))
         _GUESSES[key] = path
@@ -367,34 +376,34 @@ def die_guess(head, vdd, cells):
     path = sim.workdir() / f"{name}.nodeset"
     if (str(head), vdd, str(cells)) not in _GUESSES:
         start = sim.workdir() / f"{name}_start.nodeset"
-        start.write_text(renamed_cards(guess_path(head, vdd).read_text(), die_name))
+        start.write_text(renamed_cards(guess_path(head, vdd, limits=QUICK_START).read_text(), die_name))
         control = [".control", set_code(0, vdd), "dc VIP 0.7 0.7 0.001", "print all", ".endc"]
-        text = sim.run(name, f'.include "{start}"\n' + die_circuit(vdd) + "\n".join(control), head=head,
-                       cells=cells)
+        text = sim.run(name, f'.include "{start}"\n' + die_circuit(vdd) + QUICK_START + "\n".join(control),
+                       head=head, cells=cells)
         path.write_text(nodesets(text))
         _GUESSES[(str(head), vdd, str(cells))] = path
     return f'.include "{path}"\n'
 
 
-def leak_search(name, head, vdd, source="VOD1", cells=None):
+def leak_search(name, head, vdd, source="VOD1", cells=None, limits=""):
     """Run the 16-code leak sweep of one integrator and return the leaks in siemens: on the separate test
     circuit, or on the whole macro in the netlist file cells when that is given."""
     control = [".control"] + leak_commands(source, vdd) + [".endc"]
     if cells is None:
-        sim.run(name, guess(head, vdd) + circuit(vdd) + "\n".join(control), head=head)
+        sim.run(name, guess(head, vdd, limits=limits) + circuit(vdd) + "\n".join(control), head=head)
     else:
         sim.run(name, die_guess(head, vdd, cells) + die_circuit(vdd) + "\n".join(control), head=head,
                 cells=cells)
     return leaks_from_files(sim.workdir())
 
 
-def heads_off_gp(name, head, vdd, source="VOD1", cell="int1", cells=None):
+def heads_off_gp(name, head, vdd, source="VOD1", cell="int1", cells=None, limits=""):
     """G_p of one integrator with its NRL head held off, from a copy of the netlist (of the whole macro in the
     netlist file cells when that is given)."""
     copy = sim.workdir() / f"{name}_cells.spice"
     control = [".control", f"dc {source} -0.005 0.005 0.0025", f"wrdata {name}.txt i({source})", ".endc"]
     if cells is None:
-        start = guess(head, vdd)
+        start = guess(head, vdd, limits=limits)
         copy.write_text(heads_off(sim.netlist().read_text(), cell))
         # The copy stands in for the netlist in this one run only.
         saved = os.environ["SIGNOFF_NETLIST"]
@@ -423,8 +432,8 @@ def choose_code(cells=None):
         die = Path(cells)
         check_macro_nets(die.read_text())
         print(f"trim search: on the macro in {die.name}, the die of this mismatch sample", flush=True)
-    leaks = leak_search("trim_search", head, 1.2, cells=die)
-    gp = heads_off_gp("trim_heads_off", head, 1.2, cells=die)
+    leaks = leak_search("trim_search", head, 1.2, cells=die, limits=QUICK_START)
+    gp = heads_off_gp("trim_heads_off", head, 1.2, cells=die, limits=QUICK_START)
     measured = measured_ratios(leaks, gp)
     code = pick(measured)
     g0, q, residual = fit(leaks, gp)

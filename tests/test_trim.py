@@ -194,6 +194,10 @@ def test_nodesets_from_a_printed_operating_point():
                          ".nodeset v(xint1.h)=-2.5e-3"]
     assert cards[3:] == [""]
 
+    # another circuit names its own driven nodes
+    cards = trim.nodesets(text, driven={"vcm"}).split("\n")
+    assert ".nodeset v(vcm)=0.65" not in cards and ".nodeset v(vdd)=1.2" in cards
+
 
 def test_nodesets_fail_on_a_print_without_nodes():
     print("a log with no node voltage, and a garbled value")
