@@ -278,13 +278,10 @@ DRIVEN = {"vdd", "pd", "rst", "trim0", "trim1", "trim2", "trim3", "d", "db", "sp
           "clk", "xdut.int_reset", "xdut.q", "xdut.qb"}
 _GUESSES = {}
 
-# The trim search's start deck, at 27 C and 1.2 V, solves from zero with ngspice's own iteration limits: the
-# raised limits of the test circuit let every failing gmin step run 1000 Newton iterations there. At ss, tt and
-# ff it took 3 to 9 s against 27 to 58 s, with node voltages within 6 uV of the raised limits' start. The starts
-# at the temperature and supply extremes keep the raised limits: where int2's NRL head carries no current, at
-# -40 C and 1.32 V, its head node is free within ngspice's tolerances, and the quicker path left it 0.2 V from
-# where the decks at the held code converge, which cost those decks minutes of gmin stepping
-# (doc/simulation-time.md).
+# The trim search's start (27 C, 1.2 V) solves under ngspice's own iteration limits, about six times faster than
+# under the test circuit's raised ones, which let each failing gmin step run 1000 iterations. The starts at the
+# corners and extremes keep the raised limits: int2's idle NRL head node, free when cold, then lands where the
+# decks at the held code did not converge (doc/failures/trim-start-free-head-node.md).
 QUICK_START = ".option itl1=100 itl2=50\n"
 
 

@@ -20,8 +20,8 @@ current, so VDD - Va does not follow the supply. The code is chosen once at 27 C
 
 ## Results
 
-The figures below are from one clean-clone run of `.ci/run` on commit 690cb80 (its `signoff run
-signoff/drytrim.toml`, 30 minutes 26 seconds for the whole run on eight cores), and the int1-alone figures from
+The figures below are from one clean-clone run of `.ci/run` on commit 86dad9c on two cores (its `signoff run
+signoff/drytrim.toml`, 102 minutes 36 seconds for the whole run), and the int1-alone figures from
 `signoff run signoff/int1.toml` in the same run.
 The int1, int2 and cmfb benches simulate the extracted int1 (marked "extracted"), with every other cell from the
 schematic. The whole-circuit benches (wake, supply and stair) simulate every cell from the schematic, int1 without
@@ -39,7 +39,7 @@ signoff/pending with its reason. The four crossings beyond the sign-off corners 
 | int1 r over the crossings (extracted) | 0.3 to 0.85 | 0.422 to 0.836 | 0.407 to 0.800 | 0.367 to 0.793 | met |
 | int1 least stack margin over the crossings (mV, extracted) | >= 25 | 31.7 | 26.6 | 28.1 | met |
 | int1 input-referred noise, 50 kHz (uV, .noise estimate, extracted) | <= 28 | 97.3 | 89.5 | 107.9 | pending |
-| int1 largest code step in r (%, extracted) | <= 10 | 8.11 | 8.12 | 8.21 | met |
+| int1 largest code step in r (%, extracted) | <= 10 | 8.18 | 8.07 | 8.20 | met |
 | V_FS = I_dac1/Gm1 (V, extracted) | 0.198 to 0.202 at tt | 0.2008 | 0.2181 | 0.1876 | met |
 | int1 G_net in five mismatch samples (nS, extracted) | > 0 | 11.2 to 12.1 | | | met |
 | int2 net output conductance (nS) | > 0 | 18.3 | 18.9 | 22.9 | met |

@@ -64,6 +64,22 @@ samples stopped under 1e-3 at 3.48 and 16.84 us and were rerun, and the staircas
 staircase_line had no value at slow. The staircase deck therefore keeps 1e-4, as in the green runs of 690cb80,
 39677f0 and 3451c3e.
 
+The truncation tolerance alone was tried next, on the first 8 us of the staircase deck (PD release, wake-up and
+about 40 running clocks, nominal code of each corner, plain ngspice, five to eight runs at a time on eight cores),
+with reltol at 1e-4:
+
+| Setting | Newton iterations at tt, slow, fast | Run time at tt, slow, fast |
+|---|---|---|
+| xtrtol=7 (kept), 1 ns largest step | 87492, 90458, 84882 | 149, 157, 151 s |
+| xtrtol=7, 2 ns largest step | 79855, 83237, 77079 | 143, 146, 139 s |
+| xtrtol=20 | 70223, 70888, 70058 | 125, 125, 124 s |
+| xtrtol=50 | 56935, stopped, 57841 | 99, -, 104 s |
+
+At slow, xtrtol=50 ended 1.8756 us in with the same "time reversal in Icarus Shim VPI" that reltol 1e-3 gave at
+1.876 us, so the d_cosim sequencer, not the analog solver, sets how far the step control can be loosened. A 2 ns
+largest step saves about 5%, because the steps between clock edges converge in one or two iterations. Neither is
+kept: each was run on 8 us of three nominal decks only, while the mismatch samples were where reltol 1e-3 failed.
+
 ## The wake's ramp at slow
 
 The wake's ramp deck at slow stops at 6.102 us with a 1 ns largest step, while supply_good rises (doc/failures,
@@ -170,6 +186,38 @@ machine loaded by a CI run) took 2.5 minutes with the schematic start, against 1
 start. Its figures moved by no more than the solution's sensitivity to its start (G_net 11.6278 against
 11.6275 nS, least G_net over the extremes 4.048 against 4.045 nS, largest code step 8.15 against 8.11%).
 
+## Start decks
+
+After the start decks moved to int1's schematic, they still set most of each integrator bench's time: 4.7 of the
+5.5 minutes of the int1 bench at fast in a `make signoff` of commit 6398e56 in a fresh clone on the eight-core
+machine, with other runs beside it. A start deck solves the test circuit from zero, and the test circuit
+raises itl1 and itl2 to 1000 for its leak sweeps, so every failing gmin step of a start ran 1000 Newton iterations.
+Plain ngspice runs of the start deck, fifteen side by side on eight cores (schematic, code 0), at ss, tt and ff,
+each at 27 C and 1.2 V and at the four temperature and supply extremes, gave:
+
+| Iteration limits | Run time | Newton iterations |
+|---|---|---|
+| raised (itl1 and itl2 of 1000) | 27 to 67 s | 11438 to 42567 |
+| ngspice's own (itl1 100, itl2 50) | 3 to 11 s | 1168 to 6776 |
+
+At 27 C and 1.2 V the two starts agree within 6 uV at every node. At -40 C and 1.32 V int2's NRL head carries no
+current and its head node is free within ngspice's tolerances, and the quicker start left it 0.2 V from where the
+decks at the held code converge, which cost those decks minutes (doc/failures, trim-start-free-head-node). So the
+trim search's start, at 27 C and 1.2 V in every bench run, and the die start of a staircase sample use ngspice's own
+limits, and the starts at the corners and extremes keep the raised ones.
+
+int1_alone solved the extracted int1 from zero in each of its decks (the coarse and fine VA sweeps, and the AC deck,
+whose two AC runs each solve their own operating point), one to two minutes of gmin stepping each. Each deck now starts from cards solved on int1's schematic at its
+own VA, about 2 s a deck; cards from the heads-off point did not start Newton near the target VA at tt and slow,
+where the fine deck still took 3.5 minutes. `signoff sim signoff/int1.toml int1_alone --corner tt,slow,fast -j 3`
+took 0.7 minutes a corner, against 3.3 to 9.5 minutes in that run of 6398e56, with the same figures to 1e-4
+(excess phase 0.17664, 0.068924 and 0.31439 degrees against 0.176619, 0.0689456 and 0.314392).
+
+`signoff sim signoff/drytrim.toml int1 int2 cmfb -j 8` (extracted int1, eight runs at a time) then took 2.9 minutes,
+16.9 minutes of runs, against 38.9 minutes of runs for the same benches in that run of 6398e56. Every figure stayed
+within 1e-4 of that run, except the largest and least code steps, which rest on differences of leaks and moved with
+the start as before (largest step 8.18, 8.07 and 8.20% at tt, slow and fast, against 8.11, 8.12 and 8.21%).
+
 ## Whole CI run
 
 A clean-clone run of `.ci/run` on commit ac3df77 took 45 minutes 26 seconds on eight cores, 44 minutes of it in
@@ -246,6 +294,27 @@ left.
 The cmp bench took up to 4.9 minutes a run on two cores, so its time-out is 12 minutes (it was 8). The largest
 runs on two cores were otherwise within half their time-outs: wake 22.4 of 65, stair 16.8 of 50, int1 7.4 of 100,
 supply 6.5 of 40 and int2 4.3 of 70 minutes.
+
+A clean-clone run of `.ci/run` on commit 86dad9c, which starts int1_alone's decks and the trim search's start
+deck as above, passed under `taskset -c 0,1` (the other six cores idle), SIGNOFF OPEN drytrim with every failure
+in signoff/pending and SIGNOFF PASS int1, in 102 minutes 36 seconds. drytrim's spec check took 100.5 minutes and
+int1's 55 s. Its run times:
+
+| Bench | Runs | Sum of run times | Longest run |
+|---|---|---|---|
+| stair | 8 | 84.9 min | 12.0 min |
+| wake (two cases in parallel in each run) | 4 | 63.1 min | 23.7 min (slow, with its ramp case rerun at 0.5 ns) |
+| supply | 3 | 19.8 min | 7.0 min |
+| cmp (three decks in parallel in each run) | 3 | 9.5 min | 3.8 min |
+| int1 | 8 | 8.7 min | 2.8 min |
+| int2 | 8 | 8.6 min | 3.0 min |
+| ref, cmfb, loops | 9 | 6.0 min | 1.2 min |
+| int1_alone | 3 | 1.4 min | 0.5 min |
+
+The integrator benches took 17.3 minutes against 55.1, and every run stayed within half its time-out. That leaves
+17 minutes of the 120 on two idle cores, and wall times on these machines vary by up to a factor of two with load.
+The whole-circuit benches are now more than four fifths of the run: the staircase's eight runs, about 10.6 minutes
+each, and the wake's four, whose slow run spent 6.1 minutes on the 1 ns ramp deck that stops before its 0.5 ns rerun.
 
 ## Runs of commit 2453783 side by side, stopped
 
