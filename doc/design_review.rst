@@ -284,12 +284,12 @@ other figure from the schematic.
      - KLU, a 1 ns largest step, the sequencer's gate netlist in Icarus during the staircase, start decks that
        solve int1's schematic for the extracted benches, ngspice's default trtol of 7 kept in the staircase deck
        beside d_cosim, the two signoff configurations run side by side and the cmp bench split into three decks.
-       Mismatch samples of int1 and int2 run only what their rows read. A clean-clone run of commit 690cb80 took
-       30 minutes 26 seconds on eight idle cores, one of 39677f0 41 minutes 58 seconds in a slower hour, and one of
-       3a33d18 58 minutes 56 seconds on a host on which the unchanged supply runs took about twice as long; that
-       run failed with the staircase under reltol 1e-3, which is not kept. On two cores commit 3451c3e took 131
-       minutes, over the 120 allowed; the lighter samples are estimated at about 12 minutes less, not run.
-     - the wall time that .ci/run prints; doc/simulation-time.md; listed in signoff/pending (ci_time)
+       Mismatch samples of int1 and int2 run only what their rows read, the trim search's start deck runs under
+       ngspice's own iteration limits, and int1_alone's decks start from its schematic's operating point. A
+       clean-clone run of commit 86dad9c took 102 minutes 36 seconds on two cores, and one of ec22301, with the
+       same benches, 26 minutes 46 seconds on eight. The staircase under reltol 1e-3, or under xtrtol 50, stopped
+       in d_cosim and is not kept.
+     - the wall time that .ci/run prints; doc/simulation-time.md
    * - DR34
      - The loop check's "ideal" run is not ideal (delay rounding, substep weighting, window).
      - low

@@ -22,7 +22,8 @@ current, so VDD - Va does not follow the supply. The code is chosen once at 27 C
 
 The figures below are from one clean-clone run of `.ci/run` on commit 86dad9c on two cores (its `signoff run
 signoff/drytrim.toml`, 102 minutes 36 seconds for the whole run), and the int1-alone figures from
-`signoff run signoff/int1.toml` in the same run.
+`signoff run signoff/int1.toml` in the same run. A clean-clone run of commit ec22301, with the same benches, gave
+the same figures on eight cores in 26 minutes 46 seconds.
 The int1, int2 and cmfb benches simulate the extracted int1 (marked "extracted"), with every other cell from the
 schematic. The whole-circuit benches (wake, supply and stair) simulate every cell from the schematic, int1 without
 its estimated wire loads and the other cells with theirs. A row marked "pending" is unmet and stands in

@@ -263,9 +263,22 @@ so the 20 ps step stays.
 A clean-clone run of commit 39677f0, which adds the cmp split and the lighter mismatch samples below, was green in
 41 minutes 58 seconds on eight cores, drytrim's spec check 40 minutes 21 seconds, with every figure as in the run of
 690cb80. The machine ran slower that hour: the three supply runs, whose decks had not changed, took 41.7
-minutes together against 25.6, and the eight staircase runs 136.0 against 88.1. The 30 minutes aimed at is
-therefore shown only by the run of 690cb80 (30 minutes 26 seconds, 26 seconds over), not on the latest commit, and
-ci_time stays in signoff/pending.
+minutes together against 25.6, and the eight staircase runs 136.0 against 88.1, so that run did not show the 30
+minutes aimed at.
+
+A clean-clone run of `.ci/run` on commit ec22301, whose benches are those of 86dad9c (two cores, below), was green
+on eight idle cores in 26 minutes 46 seconds, drytrim's spec check 25.6 minutes and int1's 20 s, with every figure
+as in the two-core run. The staircase runs started 3.2 to 14.7 minutes in, as the wake and supply runs freed their
+places, and took 10.8 to 11.8 minutes each:
+
+| Bench | Runs | Sum of run times | Longest run |
+|---|---|---|---|
+| stair | 8 | 90.5 min | 11.8 min |
+| wake (two cases in parallel in each run) | 4 | 45.6 min | 15.7 min (slow) |
+| supply | 3 | 24.6 min | 8.6 min |
+| int1, int2 | 16 | 17.0 min | 3.2 min |
+| cmp | 3 | 6.1 min | 2.2 min |
+| ref, cmfb, loops | 9 | 5.8 min | 1.2 min |
 
 ## Two cores
 
@@ -287,8 +300,7 @@ its runs end to end on two cores:
 The next commit, dc05e36, runs in each mismatch sample of int1 and int2 only what a sample's rows read. The samples
 of those benches took 14.9 and 11.6 minutes in this run, and 31 to 37 s (int1) and 42 to 55 s (int2) a sample at
 tt with four cores in the runs above; at about a minute a sample for both benches, the two-core run would shorten by about 12 minutes, to about 119
-minutes. That is an estimate, not a run, and it leaves no room under 120 minutes, so ci_time stays in
-signoff/pending. The staircase's eight runs (100 minutes) and the wake's four (62 minutes) are most of what is
+minutes. That is an estimate, not a run, and it left no room under 120 minutes. The staircase's eight runs (100 minutes) and the wake's four (62 minutes) are most of what is
 left.
 
 The cmp bench took up to 4.9 minutes a run on two cores, so its time-out is 12 minutes (it was 8). The largest
