@@ -50,20 +50,10 @@ VOD outp outn 0
 def start(name, head, vdd, va):
     """An include of .nodeset cards at int1's operating point at one VA, solved on int1's schematic.
 
-    From zero, each operating point of the extracted cell's 500 devices took one to two minutes of gmin stepping,
-    and the schematic's 94 devices take a few seconds. The cards only start Newton: every deck still solves the
-    extracted cell, and ngspice ignores the cards of nodes that the extracted cell lacks, with a warning. Cards
-    taken at another VA did not start Newton where the NRL is near its target strength."""
-    if not trim.SCHEMATIC_INT1.is_file():
-        raise BenchError(f"{trim.SCHEMATIC_INT1} is missing: run make layout")
-    cells = sim.workdir() / "alone_start_cells.spice"
-    cells.write_text(trim.with_subcircuit(sim.netlist().read_text(), trim.SCHEMATIC_INT1.read_text()))
-
-    # one DC point rather than op, as in the trim search's start
-    control = [".control", "dc VIP 0.7 0.7 0.001", "print all", ".endc"]
-    text = sim.run(name, circuit(vdd, va) + trim.QUICK_START + "\n".join(control), head=head, cells=cells)
-    path = sim.workdir() / f"{name}.nodeset"
-    path.write_text(trim.nodesets(text, DRIVEN))
+    From zero, each operating point of the extracted cell took one to two minutes of gmin stepping. The cards only
+    start Newton, and every deck still solves the extracted cell. Cards taken at another VA did not start Newton
+    where the NRL is near its target strength."""
+    path = trim.schematic_start(name, circuit(vdd, va) + trim.QUICK_START, head, driven=DRIVEN)
     return f'.include "{path}"\n'
 
 

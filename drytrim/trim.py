@@ -323,25 +323,29 @@ def guess_path(head, vdd, code=0, limits=""):
     bench's deck of five solutions at fast, against 1 s from these cards, and its solutions differed by up to
     6e-7 of the DAC current that flows in the forced source, which is the size of the leak over a 5 mV sweep.
     The cards only start Newton, and every deck still solves its own circuit. They are made once per header and
-    supply, at the code of the first deck that asks, from a deck of one DC point (the plain op of the balanced
-    input did not converge at slow, -40 C, 1.08 V). Two header files of equal text, such as the corner's own and
+    supply, at the code of the first deck that asks. Two header files of equal text, such as the corner's own and
     its copy at 27 C and 1.2 V at tt, share one start."""
     key = (Path(head).read_text(), vdd)
     if key not in _GUESSES:
         name = f"guess_{len(_GUESSES)}"
-        control = [".control", set_code(code, vdd), "dc VIP 0.7 0.7 0.001", "print all", ".endc"]
-
-        # Solve the start on int1's schematic, whose 94 devices take about a quarter of the time of the
-        # extracted cell's 500. Cards for nodes that the extracted cell lacks are ignored with a warning.
-        if not SCHEMATIC_INT1.is_file():
-            raise TrimError(f"{SCHEMATIC_INT1} is missing: run make layout")
-        cells = sim.workdir() / f"{name}_cells.spice"
-        cells.write_text(with_subcircuit(sim.netlist().read_text(), SCHEMATIC_INT1.read_text()))
-        text = sim.run(name, circuit(vdd) + limits + "\n".join(control), head=head, cells=cells)
-        path = sim.workdir() / f"{name}.nodeset"
-        path.write_text(nodesets(text))
-        _GUESSES[key] = path
+        _GUESSES[key] = schematic_start(name, circuit(vdd) + limits, head, [set_code(code, vdd)])
     return _GUESSES[key]
+
+
+def schematic_start(name, body, head, commands=(), driven=DRIVEN):
+    """A file of .nodeset cards from one DC point of a deck solved on int1's schematic, whose 94 devices take about
+    a quarter of the time of the extracted cell's 500. Cards for nodes that the extracted cell lacks are ignored
+    with a warning. One DC point rather than op, because the plain op of the balanced input did not converge at
+    slow, -40 C, 1.08 V."""
+    if not SCHEMATIC_INT1.is_file():
+        raise TrimError(f"{SCHEMATIC_INT1} is missing: run make layout")
+    cells = sim.workdir() / f"{name}_cells.spice"
+    cells.write_text(with_subcircuit(sim.netlist().read_text(), SCHEMATIC_INT1.read_text()))
+    control = [".control", *commands, "dc VIP 0.7 0.7 0.001", "print all", ".endc"]
+    text = sim.run(name, body + "\n".join(control), head=head, cells=cells)
+    path = sim.workdir() / f"{name}.nodeset"
+    path.write_text(nodesets(text, driven))
+    return path
 
 
 def set_code(code, vdd):

@@ -65,7 +65,8 @@ staircase_line had no value at slow. The staircase deck therefore keeps 1e-4, as
 39677f0 and 3451c3e.
 
 The truncation tolerance alone was tried next, on the first 8 us of the staircase deck (PD release, wake-up and
-about 40 running clocks, nominal code of each corner, plain ngspice, five to eight runs at a time on eight cores),
+about 40 running clocks, nominal code of each corner, plain ngspice on the schematic, five to eight runs at a time
+on eight cores),
 with reltol at 1e-4:
 
 | Setting | Newton iterations at tt, slow, fast | Run time at tt, slow, fast |
@@ -211,6 +212,7 @@ whose two AC runs each solve their own operating point), one to two minutes of g
 own VA, about 2 s a deck; cards from the heads-off point did not start Newton near the target VA at tt and slow,
 where the fine deck still took 3.5 minutes. `signoff sim signoff/int1.toml int1_alone --corner tt,slow,fast -j 3`
 took 0.7 minutes a corner, against 3.3 to 9.5 minutes in that run of 6398e56, with the same figures to 1e-4
+(extracted int1)
 (excess phase 0.17664, 0.068924 and 0.31439 degrees against 0.176619, 0.0689456 and 0.314392).
 
 `signoff sim signoff/drytrim.toml int1 int2 cmfb -j 8` (extracted int1, eight runs at a time) then took 2.9 minutes,
