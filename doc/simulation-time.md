@@ -212,8 +212,7 @@ whose two AC runs each solve their own operating point), one to two minutes of g
 own VA, about 2 s a deck; cards from the heads-off point did not start Newton near the target VA at tt and slow,
 where the fine deck still took 3.5 minutes. `signoff sim signoff/int1.toml int1_alone --corner tt,slow,fast -j 3`
 took 0.7 minutes a corner, against 3.3 to 9.5 minutes in that run of 6398e56, with the same figures to 1e-4
-(extracted int1)
-(excess phase 0.17664, 0.068924 and 0.31439 degrees against 0.176619, 0.0689456 and 0.314392).
+(extracted int1, excess phase 0.17664, 0.068924 and 0.31439 degrees against 0.176619, 0.0689456 and 0.314392).
 
 `signoff sim signoff/drytrim.toml int1 int2 cmfb -j 8` (extracted int1, eight runs at a time) then took 2.9 minutes,
 16.9 minutes of runs, against 38.9 minutes of runs for the same benches in that run of 6398e56. Every figure stayed
