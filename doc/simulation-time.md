@@ -281,6 +281,10 @@ places, and took 10.8 to 11.8 minutes each:
 | cmp | 3 | 6.1 min | 2.2 min |
 | ref, cmfb, loops | 9 | 5.8 min | 1.2 min |
 
+Two later clean-clone runs on the same idle eight cores, of commit 912179c (records only) and of bdb6606 (the start
+decks solved through one helper, with the same figures), were green in 27 minutes 59 seconds and 30 minutes 24
+seconds, so the 30 minutes aimed at is met in two of the three runs and missed by 24 seconds in the third.
+
 ## Two cores
 
 signoff runs as many benches at a time as the cores it may use. A clean-clone run of `.ci/run` on commit 3451c3e
